@@ -1,0 +1,97 @@
+* offset pump block bench: switched load, R1 junction and oxide figures
+* PHASES, non-overlapping, 200 ohm drivers
+Vph2_0 ph2s_0 0 PULSE(0 {vdd} 1.5n 0.5n 0.5n 96.5n 200n)
+Rph2_0 ph2s_0 ph2_0 200
+Vph1_0 ph1s_0 0 PULSE({vdd} 0 0n 0.5n 0.5n 100n 200n)
+Rph1_0 ph1s_0 ph1_0 200
+Vph2_1 ph2s_1 0 PULSE(0 {vdd} 26.5n 0.5n 0.5n 96.5n 200n)
+Rph2_1 ph2s_1 ph2_1 200
+Vph1_1 ph1s_1 0 PULSE({vdd} 0 25n 0.5n 0.5n 100n 200n)
+Rph1_1 ph1s_1 ph1_1 200
+Vph2_2 ph2s_2 0 PULSE(0 {vdd} 51.5n 0.5n 0.5n 96.5n 200n)
+Rph2_2 ph2s_2 ph2_2 200
+Vph1_2 ph1s_2 0 PULSE({vdd} 0 50n 0.5n 0.5n 100n 200n)
+Rph1_2 ph1s_2 ph1_2 200
+Vph2_3 ph2s_3 0 PULSE(0 {vdd} 76.5n 0.5n 0.5n 96.5n 200n)
+Rph2_3 ph2s_3 ph2_3 200
+Vph1_3 ph1s_3 0 PULSE({vdd} 0 75n 0.5n 0.5n 100n 200n)
+Rph1_3 ph1s_3 ph1_3 200
+Vph2_4 ph2s_4 0 PULSE(0 {vdd} 101.5n 0.5n 0.5n 96.5n 200n)
+Rph2_4 ph2s_4 ph2_4 200
+Vph1_4 ph1s_4 0 PULSE({vdd} 0 100n 0.5n 0.5n 100n 200n)
+Rph1_4 ph1s_4 ph1_4 200
+Vph2_5 ph2s_5 0 PULSE(0 {vdd} 126.5n 0.5n 0.5n 96.5n 200n)
+Rph2_5 ph2s_5 ph2_5 200
+Vph1_5 ph1s_5 0 PULSE({vdd} 0 125n 0.5n 0.5n 100n 200n)
+Rph1_5 ph1s_5 ph1_5 200
+Vph2_6 ph2s_6 0 PULSE(0 {vdd} 151.5n 0.5n 0.5n 96.5n 200n)
+Rph2_6 ph2s_6 ph2_6 200
+Vph1_6 ph1s_6 0 PULSE({vdd} 0 150n 0.5n 0.5n 100n 200n)
+Rph1_6 ph1s_6 ph1_6 200
+Vph2_7 ph2s_7 0 PULSE(0 {vdd} 176.5n 0.5n 0.5n 96.5n 200n)
+Rph2_7 ph2s_7 ph2_7 200
+Vph1_7 ph1s_7 0 PULSE({vdd} 0 175n 0.5n 0.5n 100n 200n)
+Rph1_7 ph1s_7 ph1_7 200
+Vin vin_s 0 {vdd}
+Rin vin_s vin 1
+Ven en_s 0 {vdd}
+Ren en_s en 1k
+Vve ve_s 0 PWL(0 0.2 2u 0.2 2.01u {vdd-0.1} 4u {vdd-0.1})
+Vam ve_s ve_m 0
+Rve ve_m ve 100
+Vvr vr_s 0 0.3
+Rvr vr_s vr 2k
+Vva va_s 0 {0.17*vdd}
+Rva va_s vain 2k
+Xcg vg 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+Xp vin 0 en ve vg vr vain ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7
++ ph2_0 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 ph2_7 offset_pump
+.tran 1n 4u
+.control
+run
+meas tran i_lo avg i(vam) from=1.4u to=2.0u
+meas tran i_hi avg i(vam) from=3.4u to=4.0u
+meas tran vg_lo avg v(vg) from=1.4u to=2.0u
+meas tran vg_hi avg v(vg) from=3.4u to=4.0u
+meas tran ve_lo avg v(ve) from=1.4u to=2.0u
+meas tran ve_hi avg v(ve) from=3.4u to=4.0u
+let gsc_us = 1e6 * (i_hi - i_lo) / (ve_hi - ve_lo)
+echo "gsc_us = $&gsc_us"
+let k = 0
+let fwd = -1
+let oxide = 0
+while k < 8
+  let d1 = vecmax(v(xp.xs{$&k}.ct) - v(ve))
+  let d2 = vecmax(v(xp.xs{$&k}.bt) - v(vg))
+  let o1 = vecmax(v(xp.xs{$&k}.xswe.g) - v(xp.xs{$&k}.ct))
+  let o2 = vecmax(v(xp.xs{$&k}.xswg.g) - v(xp.xs{$&k}.bt))
+  let o3 = vecmax(v(xp.xs{$&k}.xswe.g) - v(ve))
+  let o4 = vecmax(v(xp.xs{$&k}.xswg.g) - v(vg))
+  if d1 > fwd
+    let fwd = d1
+  end
+  if d2 > fwd
+    let fwd = d2
+  end
+  if o1 > oxide
+    let oxide = o1
+  end
+  if o2 > oxide
+    let oxide = o2
+  end
+  if o3 > oxide
+    let oxide = o3
+  end
+  if o4 > oxide
+    let oxide = o4
+  end
+  let k = k + 1
+end
+echo "pwell_fwd_max_v = $&fwd"
+echo "oxide_max_v = $&oxide"
+let vos_lo = vg_lo - ve_lo
+let vos_hi = vg_hi - ve_hi
+echo "vos_lo_v = $&vos_lo"
+echo "vos_hi_v = $&vos_hi"
+.endc
+.end

@@ -1,0 +1,83 @@
+* BOOTSTRAPPED TRANSFER SWITCH
+* S is the bucket side: the main switch's p-well and the bootstrap reference sit there, because
+* that node is the lower one while the slice samples, so no junction forward-biases when VE or
+* VG is high. In transfer the gate rides VIN above S, so every oxide stays within VIN.
+.subckt pump_bsw VIN VSS ON ONB S D
+* main switch, deep n-well
+XMS D G S S sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ~400 ohm at Vgs 1 V, 4 slices in parallel
+XDPW S VIN sky130_fd_pr__model__parasitic__diode_pw2dn area=9 perim=12 $ 3x3 um p-well in the deep n-well at VIN
+XDNW VSS VIN sky130_fd_pr__model__parasitic__diode_ps2dn area=36 perim=24 $ 6x6 um deep n-well to substrate
+
+* bootstrap capacitor
+XCB T BT sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 145 fF, ~8x the gate node, Vgs ~0.88 VIN
+Cw_bt BT VSS 3f $ wire load est. with bottom plate
+
+* off phase: cap to VIN, gate and bottom plate to VSS
+XMB0 BT ONB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPT T G VIN T sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ recharges CB, well rides T
+XMG1 G VIN X VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode keeps G-X oxide within VIN
+XMG0 X ONB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPY Y ON VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ holds the top switch off
+
+* on phase: cap between S and G
+XMBS BT G S VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMTG G Y T T sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMY Y G BT VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeps the top switch on as BT rises
+XMY2 Y ON BT VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ start kick while BT is low
+
+* parasitics
+Cw_t T VSS 8f $ n-well of XMPT/XMTG and wire load est.
+Cw_g G VSS 3f $ wire load est.
+Cw_y Y VSS 2f $ wire load est.
+.ends pump_bsw
+
+* ONE SLICE
+* Sample: C holds VR and B holds VAIN, both against a shared bottom node M at VSS.
+* Transfer: VE - C - M - B - VG in series, so VG = VE - VR + VAIN. The shared bottom node
+* replaces a third transfer switch between the two bottom plates.
+.subckt pump_slice VIN VSS VE VG VR VAIN PH1 PH2
+* buckets
+XCC CT M sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3 pF, alpha ~0.5 with 4 slices against the pass gate
+Cw_cbp CT VSS 30f $ C bottom plate on CT, est. 1.5% of C plus perimeter
+XCB M BT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3 pF
+Cw_bbp M VSS 30f $ B bottom plate on M, kept off VG to spare ripple
+
+* sample switches
+XM1C CT PH1 VR VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ settles 3 pF in < 20 ns
+XM1M M PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM1B BT PH1 VAIN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* transfer switches
+XINVP ONB PH2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XINVN ONB PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSWE VIN VSS PH2 ONB CT VE pump_bsw
+XSWG VIN VSS PH2 ONB BT VG pump_bsw
+
+* wire loads
+Cw_ct CT VSS 5f $ wire load est.
+Cw_m M VSS 5f $ wire load est.
+Cw_bt BT VSS 5f $ wire load est.
+Cw_onb ONB VSS 3f $ wire load est.
+.ends pump_slice
+
+* EIGHT-PHASE OFFSET PUMP
+.subckt offset_pump VIN VSS EN VE VG VR VAIN PH1_0 PH1_1 PH1_2 PH1_3 PH1_4 PH1_5 PH1_6 PH1_7
++ PH2_0 PH2_1 PH2_2 PH2_3 PH2_4 PH2_5 PH2_6 PH2_7
+XS0 VIN VSS VE VG VR VAIN PH1_0 PH2_0 pump_slice
+XS1 VIN VSS VE VG VR VAIN PH1_1 PH2_1 pump_slice
+XS2 VIN VSS VE VG VR VAIN PH1_2 PH2_2 pump_slice
+XS3 VIN VSS VE VG VR VAIN PH1_3 PH2_3 pump_slice
+XS4 VIN VSS VE VG VR VAIN PH1_4 PH2_4 pump_slice
+XS5 VIN VSS VE VG VR VAIN PH1_5 PH2_5 pump_slice
+XS6 VIN VSS VE VG VR VAIN PH1_6 PH2_6 pump_slice
+XS7 VIN VSS VE VG VR VAIN PH1_7 PH2_7 pump_slice
+
+* disabled: pass gate to VIN
+XMOFF VG EN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the pass device off in < 1 us
+
+* wire loads
+Cw_ve VE VSS 40f $ wire load est., 8-slice bus
+Cw_vg VG VSS 40f $ wire load est., 8-slice bus
+Cw_vr VR VSS 30f $ wire load est.
+Cw_vain VAIN VSS 30f $ wire load est.
+.ends offset_pump

@@ -1,0 +1,138 @@
+.subckt ota VIN VSS EN INP INN OUT CC
+
+* ENABLE
+XMENP ENB EN VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, lvt for VIN 1.1 V
+XMENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* BETA MULTIPLIER
+XMB1 vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ tail density, weak to moderate inversion
+XMB2 vbp vbn rsource VSS sky130_fd_pr__nfet_01v8 L=1 W=40 nf=8 ad=11.6 as=11.6 pd=44.64 ps=54.64 $ K = 8: dVgs = n Ut ln 8 across RB, ~75 mV against Vt mismatch
+XRB rsource VSS VSS sky130_fd_pr__res_high_po w=0.35 l=70 $ sets ~1 uA, gm ~ 1/R
+XMB3 bias3 vbp VIN VIN sky130_fd_pr__pfet_01v8_lvt L=2 W=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ long, matched to XMB4
+XMB3C vbn vbpc bias3 VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=13 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ cascoded, so VIN barely moves the bias
+XMB4 bias4 vbp VIN VIN sky130_fd_pr__pfet_01v8_lvt L=2 W=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMB4C vbp vbpc bias4 VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=13 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ wide-swing diode
+
+* START-UP
+* start rises with VIN or EN while vbn is low and pulls vbp and vbpc down; the running bias pulls it low.
+XMSP start ENB VIN VIN sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, < 1 uA
+XMSN start vbn VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ beats XMSP by > 5x once biased
+XMSE start ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ held low while disabled
+XMST vbp start VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick
+XMSTC vbpc start VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the bias cascodes
+
+* CASCODE BIAS
+XRP VIN pcsource VSS sky130_fd_pr__res_high_po w=0.35 l=185 $ ~0.2 V across each folding source, for its gds
+XMPCD vbpc vbpc pcsource VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=13 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ cascode density at 1 uA
+XMPCS vbpc vbn VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* INPUT PAIR AND TAIL
+* Each input is split 3:1. The small quarter drives a cascoded PMOS diode whose x3.6 mirror is the
+* folding source of the other side, so its signal returns multiplied and adds to the main part.
+XMINPA foldm INP tail VSS sky130_fd_pr__nfet_01v8 L=1 W=300 nf=30 ad=87 as=87 pd=317.4 ps=337.4 $ weak inversion, gm/Id ~ 23, area for offset
+XMINPB diodeo INP tail VSS sky130_fd_pr__nfet_01v8 L=1 W=100 nf=10 ad=29 as=29 pd=105.8 ps=125.8
+XMINNA foldo INN tail VSS sky130_fd_pr__nfet_01v8 L=1 W=300 nf=30 ad=87 as=87 pd=317.4 ps=337.4
+XMINNB diodem INN tail VSS sky130_fd_pr__nfet_01v8 L=1 W=100 nf=10 ad=29 as=29 pd=105.8 ps=125.8
+XMTAIL tail vbn VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=320 nf=64 ad=92.8 as=92.8 pd=357.12 ps=367.12 $ 64 x XMB1, Vdsat ~ 0.1 V under the pair at ss 0 C
+
+* RECYCLING FOLDING SOURCES
+XMDM diodemx diodem VIN VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=55 nf=10 ad=15.95 as=15.95 pd=60.8 ps=71.8 $ 10 fingers of 5.5 um, mirror 36
+XMDMC diodem vbpc diodemx VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=100 nf=10 ad=29 as=29 pd=105.8 ps=125.8 $ diode sees the Vsd of its mirror
+XMPM foldm diodem VIN VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=198 nf=36 ad=57.42 as=57.42 pd=218.88 ps=229.88 $ 3.6 x XMDM: cascode current 0.15 of a side
+XMDO diodeox diodeo VIN VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=55 nf=10 ad=15.95 as=15.95 pd=60.8 ps=71.8
+XMDOC diodeo vbpc diodeox VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=100 nf=10 ad=29 as=29 pd=105.8 ps=125.8
+XMPO foldo diodeo VIN VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=198 nf=36 ad=57.42 as=57.42 pd=218.88 ps=229.88
+
+* CASCODES
+XMCM vcasn vbpc foldm VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=60 nf=6 ad=17.4 as=17.4 pd=63.48 ps=83.48 $ weak inversion, low Vdsat
+XMCO OUT vbpc foldo VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=60 nf=6 ad=17.4 as=17.4 pd=63.48 ps=83.48
+
+* CASCODE MIRROR
+XRN vcasn vmirror VSS sky130_fd_pr__res_high_po w=0.35 l=38 $ self-bias, ~0.15 V across the mirror
+XMNCM vmirror vcasn mirrorm VSS sky130_fd_pr__nfet_01v8 L=0.5 W=22 nf=2 ad=6.38 as=6.38 pd=23.16 ps=45.16 $ weak inversion, low Vdsat
+XMNCO OUT vcasn mirroro VSS sky130_fd_pr__nfet_01v8 L=0.5 W=22 nf=2 ad=6.38 as=6.38 pd=23.16 ps=45.16
+XMNM mirrorm vmirror VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=18 nf=2 ad=5.22 as=5.22 pd=19.16 ps=37.16 $ low gm/Id, small share of the offset
+XMNO mirroro vmirror VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=18 nf=2 ad=5.22 as=5.22 pd=19.16 ps=37.16
+
+* OUTPUT CLAMPS
+* Source followers from fixed references: each conducts exponentially in its source voltage
+* (slope 1/Ut), so a full overload is taken near 0.1 V from a rail while the linear range loses
+* little. The low clamp must not hang on vcasn, which rises in overload and would fold the
+* transfer curve back.
+XMCLR clampx vbp VIN VIN sky130_fd_pr__pfet_01v8_lvt L=2 W=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 1 uA
+XMCLRC vclamp vbpc clampx VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=13 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XRCL vclamp clampd VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ clamp gate a PTAT step above a Vgs
+XMCLD clampd clampd VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ L 2 pair with XMCLN for matching
+XMCLN VIN vclamp OUT VSS sky130_fd_pr__nfet_01v8 L=2 W=40 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32 $ low clamp, ~0.12 V under full overload
+XMCLP VSS vbpc OUT VIN sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=6 ad=17.4 as=17.4 pd=63.48 ps=83.48 $ high clamp, VIN - 0.15 V at worst
+
+* DISABLE
+XMOFFP vbp EN VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOFFC vbpc EN VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOFFN vbn ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOFFA vcasn ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOFFL vclamp ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPULL OUT EN VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OUT to VIN, pass device off at enable
+
+* MILLER CAPACITOR
+* 40 x 38 um x 38 um, ~116 pF: gm/(2 pi Cc) ~ 1.3 MHz at typical; top plate on OUT, bottom plate on CC
+XCC0 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC1 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC2 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC3 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC4 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC5 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC6 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC7 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC8 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC9 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC10 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC11 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC12 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC13 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC14 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC15 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC16 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC17 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC18 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC19 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC20 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC21 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC22 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC23 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC24 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC25 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC26 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC27 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC28 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC29 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC30 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC31 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC32 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC33 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC34 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC35 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC36 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC37 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC38 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC39 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+
+* WIRE LOADS
+Cw_cc CC VSS 1.8p $ wire load est.: bottom plates and strap to VOUT
+Cw_out OUT VSS 150f $ wire load est.: top plate strap and route to the pump
+Cw_vbp vbp VSS 20f $ wire load est.
+Cw_vbn vbn VSS 15f $ wire load est.
+Cw_vbpc vbpc VSS 10f $ wire load est.
+Cw_vcasn vcasn VSS 8f $ wire load est.
+Cw_vmirror vmirror VSS 5f $ wire load est.
+Cw_tail tail VSS 10f $ wire load est.
+Cw_foldm foldm VSS 10f $ wire load est.
+Cw_foldo foldo VSS 10f $ wire load est.
+Cw_diodem diodem VSS 10f $ wire load est.
+Cw_diodeo diodeo VSS 10f $ wire load est.
+Cw_start start VSS 3f $ wire load est.
+Cw_vclamp vclamp VSS 5f $ wire load est.
+Cw_enb ENB VSS 3f $ wire load est.
+Cw_inp INP VSS 10f $ wire load est.
+Cw_inn INN VSS 10f $ wire load est.
+.ends ota

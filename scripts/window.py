@@ -1,0 +1,127 @@
+#!/usr/bin/env python3
+"""Gate-drive window of the pass device per corner, and the offset slope A that best fits it."""
+import argparse
+import re
+import subprocess
+import sys
+
+CORNERS = ["typical", "slow", "fast", "fs_cold", "sf_hot"]
+VINS = [1.1, 1.8]
+FIGURES = ["vsg_light_v", "vsg_heavy_v", "vr_v", "vain_v"]
+
+VE_MIN = 0.2  # OTA linear floor
+DV_TOP = 0.2  # OTA linear headroom below VIN
+VE_CLAMP = 0.1  # OTA output clamp from either rail
+VSG_OXIDE = 1.8  # largest source-to-gate voltage
+VIN_TOP = 1.8  # V_OS = A*(VIN - VIN_TOP)
+A_STEP = 0.005
+
+SUMMARY = re.compile(r"^window (\S+) vdd=([0-9.]+): (.*)$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+def parse_figures(text, corner, vins=VINS):
+    """Figures of one corner from signoff's output: {vin: {name: value}}. Raises ValueError."""
+    table = {}
+    for line in text.splitlines():
+        match = SUMMARY.match(line.strip())
+        if not match or match.group(1) != corner:
+            continue
+        vin = float(match.group(2))
+        figures = {}
+        for item in match.group(3).split(","):
+            if "=" not in item:
+                raise ValueError(f"{corner} vdd={vin}: unparsed item {item.strip()!r}")
+            name, value = (part.strip() for part in item.split("=", 1))
+            if not NUMBER.match(value):
+                raise ValueError(f"{corner} vdd={vin}: {name} = {value!r} is not a number")
+            figures[name] = float(value)
+        table[vin] = figures
+    for vin in vins:
+        if vin not in table:
+            raise ValueError(f"{corner} vdd={vin}: no figures in the output")
+        missing = [name for name in FIGURES if name not in table[vin]]
+        if missing:
+            raise ValueError(f"{corner} vdd={vin}: missing {', '.join(missing)}")
+    return table
+
+
+def bounds(vin, vsg_light, vsg_heavy):
+    """Window for V_OS (lower, upper) and the oxide's lower bound on V_OS."""
+    lower = DV_TOP - vsg_light
+    upper = vin - VE_MIN - vsg_heavy
+    oxide = vin - VE_CLAMP - VSG_OXIDE  # Vsg_max = VIN - VE_CLAMP - V_OS <= VSG_OXIDE
+    return lower, upper, oxide
+
+
+def margins(rows, slope):
+    """Margins of V_OS = slope*(VIN - VIN_TOP) for rows [(label, vin, vsg_light, vsg_heavy)]."""
+    result = []
+    for label, vin, vsg_light, vsg_heavy in rows:
+        vos = slope * (vin - VIN_TOP)
+        lower, upper, oxide = bounds(vin, vsg_light, vsg_heavy)
+        result.append((vos - lower, f"{label} light"))
+        result.append((upper - vos, f"{label} heavy"))
+        result.append((vos - oxide, f"{label} oxide"))
+    return result
+
+
+def choose_slope(rows, a_min=0.0, a_max=0.5, step=A_STEP):
+    """Slope on the grid whose margins, smallest first, are largest; ties go to the smaller slope."""
+    if not rows:
+        raise ValueError("no rows")
+    count = int(round((a_max - a_min) / step))
+    best = None
+    for index in range(count + 1):
+        slope = round(a_min + index * step, 6)
+        ranked = sorted(value for value, _ in margins(rows, slope))
+        if best is None or ranked > best[1]:
+            best = (slope, ranked)
+    return best[0]
+
+
+def run_corner(config, corner):
+    command = ["signoff", "sim", config, "window", "--corner", corner,
+               "--at", "vdd=" + ",".join(str(vin) for vin in VINS)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    return done.stdout + done.stderr
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--config", default="signoff/ldo.toml")
+    parser.add_argument("--corners", nargs="+", default=CORNERS)
+    parser.add_argument("--a-min", type=float, default=0.0)
+    parser.add_argument("--a-max", type=float, default=0.5)
+    parser.add_argument("--log", help="keep signoff's output here")
+    args = parser.parse_args()
+
+    outputs = []
+    rows = []
+    print(f"{'corner':8} {'vin':>4} {'vsg_l':>7} {'vsg_h':>7} {'vr':>7} {'vain':>7} "
+          f"{'vos_meas':>8} {'lower':>7} {'upper':>7} {'oxide':>7}")
+    for corner in args.corners:
+        text = run_corner(args.config, corner)
+        outputs.append(text)
+        table = parse_figures(text, corner)
+        for vin in VINS:
+            fig = table[vin]
+            lower, upper, oxide = bounds(vin, fig["vsg_light_v"], fig["vsg_heavy_v"])
+            print(f"{corner:8} {vin:4.1f} {fig['vsg_light_v']:7.3f} {fig['vsg_heavy_v']:7.3f} "
+                  f"{fig['vr_v']:7.3f} {fig['vain_v']:7.3f} {fig['vain_v'] - fig['vr_v']:8.3f} "
+                  f"{lower:7.3f} {upper:7.3f} {oxide:7.3f}")
+            rows.append((f"{corner} {vin:.1f} V", vin, fig["vsg_light_v"], fig["vsg_heavy_v"]))
+    if args.log:
+        with open(args.log, "w") as handle:
+            handle.write("\n".join(outputs))
+
+    slope = choose_slope(rows, args.a_min, args.a_max)
+    print(f"chosen A = {slope:.3f}")
+    print(f"VR nominal = {VIN_TOP * slope:.3f} V")
+    for value, label in sorted(margins(rows, slope)):
+        print(f"margin {label:22} {value:7.3f} V")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
