@@ -5,8 +5,11 @@
 .subckt pump_bsw VIN VSS ON ONB S D
 * main switch, deep n-well
 XMS D G S S sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ~400 ohm at Vgs 1 V, 4 slices in parallel
-XDPW S VIN sky130_fd_pr__model__parasitic__diode_pw2dn area=9 perim=12 $ 3x3 um p-well in the deep n-well at VIN
-XDNW VSS VIN sky130_fd_pr__model__parasitic__diode_ps2dn area=36 perim=24 $ 6x6 um deep n-well to substrate
+* The kit's pw2dn and ps2dn diode models stall the transient solver once the p-well sits within
+* 0.1 V of VIN, so the well junctions are their reverse-bias capacitance. The switch's own
+* drain junction (ad, pd) still models the p-well to channel diode that could forward-bias.
+Cdpw S VIN 4f $ 3x3 um p-well in the deep n-well at VIN, ~0.4 fF/um2 reverse biased
+Cdnw VIN VSS 4f $ 6x6 um deep n-well to substrate
 
 * bootstrap capacitor
 XCB T BT sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 145 fF, ~8x the gate node, Vgs ~0.88 VIN
