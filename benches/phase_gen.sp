@@ -40,16 +40,22 @@ let hi = 0.9*vd
 let mid = 0.5*vd
 let nn = length(time)
 let tt = time[1,nn-1]
-* NON-OVERLAP GAPS and OVERLAP over every slice and edge, EN's fall included;
-* PH2 PULSE WIDTHS of pulses that start while EN is high
+* NON-OVERLAP GAPS, OVERLAP and PH2 PULSE WIDTHS over every slice and edge while EN is high;
+* the overlap after EN falls (asynchronous, may cut a pulse short) printed apart
 let gapmin = 1
 let widthmin = 1
 let ovmax = 0
+let ovdis = 0
 let k = 0
 while k < 8
-  let ov = vecmax((v(ph1_{$&k}) + v(ph2_{$&k}) - abs(v(ph1_{$&k}) - v(ph2_{$&k})))/2)
+  let ovv = (v(ph1_{$&k}) + v(ph2_{$&k}) - abs(v(ph1_{$&k}) - v(ph2_{$&k})))/2
+  let ov = vecmax(ovv*(time lt 1065.3n))
+  let ovd = vecmax(ovv*(time ge 1065.3n))
   if ov > ovmax
     let ovmax = ov
+  end
+  if ovd > ovdis
+    let ovdis = ovd
   end
   * edges through 10% counted on the sampled waveforms
   let b1 = v(ph1_{$&k}) gt lo
@@ -70,7 +76,7 @@ while k < 8
     meas tran ta when v(ph1_{$&k})=$&lo fall=$&n
     meas tran tb when v(ph2_{$&k})=$&lo rise=$&n
     let g = tb - ta
-    if g < gapmin
+    if (g < gapmin) & (ta < 1065.3n)
       let gapmin = g
     end
     let n = n + 1
@@ -81,7 +87,7 @@ while k < 8
     meas tran ta when v(ph2_{$&k})=$&lo fall=$&n
     meas tran tb when v(ph1_{$&k})=$&lo rise=$&n
     let g = tb - ta
-    if g < gapmin
+    if (g < gapmin) & (ta < 1065.3n)
       let gapmin = g
     end
     let n = n + 1
@@ -98,7 +104,7 @@ while k < 8
     meas tran wa when v(ph2_{$&k})=$&mid rise=$&n
     meas tran wb when v(ph2_{$&k})=$&mid fall=$&n
     let w = wb - wa
-    if (w < widthmin) & (wa < 1060n)
+    if (w < widthmin) & (wb < 1065.3n)
       let widthmin = w
     end
     let n = n + 1
@@ -109,6 +115,7 @@ let gap_min_ns = gapmin*1e9
 let ph2_width_min_ns = widthmin*1e9
 echo "gap_min_ns = $&gap_min_ns"
 echo "overlap_max_v = $&ovmax"
+echo "disable_overlap_max_v = $&ovdis"
 echo "ph2_width_min_ns = $&ph2_width_min_ns"
 * SLICES IN TRANSFER mid-period, from the first counting edge (135 ns) until EN falls
 let tmin = 8

@@ -34,11 +34,9 @@ XL27 ph2_7 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 .ic v(x1.q1)={vdd} v(x1.qb1)=0 v(x1.xf1.s)=0
 .ic v(x1.q2)=0 v(x1.qb2)={vdd} v(x1.xf2.s)={vdd}
 .ic v(x1.q3)=0 v(x1.qb3)={vdd} v(x1.xf3.s)={vdd}
-* enable synchroniser already through (its masters hold while CLK is low), HOLD taken low
+* enable synchroniser already through (its masters hold while CLK is low)
 .ic v(x1.xse1.m)={vdd} v(x1.xse1.mb)=0 v(x1.xse1.s)=0 v(x1.e1)={vdd}
-.ic v(x1.xse2.m)={vdd} v(x1.xse2.mb)=0 v(x1.xse2.s)=0 v(x1.e2)={vdd}
-.ic v(x1.xse3.m)={vdd} v(x1.xse3.mb)=0 v(x1.xse3.s)=0 v(x1.e3)={vdd}
-.ic v(x1.xsh.m)=0 v(x1.xsh.mb)={vdd} v(x1.xsh.s)={vdd} v(x1.hs)=0
+.ic v(x1.xse2.m)={vdd} v(x1.xse2.mb)=0 v(x1.xse2.s)=0 v(x1.oe)={vdd}
 .save v(vin) v(x1.q0) v(x1.q1) v(x1.q2) v(x1.q3)
 .tran 50p 420n
 .control

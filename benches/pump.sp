@@ -39,9 +39,9 @@ Ren en_s en 1k
 Vve ve_s 0 PWL(0 0.2 2u 0.2 2.01u {vdd-0.1} 4u {vdd-0.1})
 Vam ve_s ve_m 0
 Rve ve_m ve 100
-Vvr vr_s 0 0.3
+Vvr vr_s 0 0.09
 Rvr vr_s vr 2k
-Vva va_s 0 {0.17*vdd}
+Vva va_s 0 {0.05*vdd}
 Rva va_s vain 2k
 Xcg vg 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 Xp vin 0 en ve vg vr vain ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7

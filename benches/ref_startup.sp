@@ -25,12 +25,12 @@ let vdd_v = vecmax(v(vina_s))
 let t_supply = 0.5u + 5u * 1.1 / vdd_v
 let ok = 1
 
-* ENABLE EDGE
+* ENABLE EDGE: below 0.04 V (half of VR) counts as not started
 meas tran vr_final_a avg v(vra) from=11.5u to=12u
 let th_a = 0.9 * vr_final_a
 let low_a = (v(vra) lt th_a) * (time gt t_edge)
 let t_low_a = vecmax(time * low_a)
-if vr_final_a lt 0.1
+if vr_final_a lt 0.04
   echo "enable edge: VR did not start"
   let ok = 0
 end
@@ -44,7 +44,7 @@ meas tran vr_final_b avg v(vrb) from=11.5u to=12u
 let th_b = 0.9 * vr_final_b
 let low_b = (v(vrb) lt th_b) * (time gt 0.5u)
 let t_low_b = vecmax(time * low_b)
-if vr_final_b lt 0.1
+if vr_final_b lt 0.04
   echo "supply ramp: VR did not start"
   let ok = 0
 end

@@ -1,7 +1,7 @@
 * BOOTSTRAPPED TRANSFER SWITCH
 * S is the bucket side: the main switch's p-well and the bootstrap reference sit there, because
 * that node is the lower one while the slice samples, so no junction forward-biases when VE or
-* VG is high. In transfer the gate rides VIN above S, so every oxide stays within VIN.
+* VG is high. In transfer the gate rides about 0.85*VIN above S, so every oxide stays within VIN.
 .subckt pump_bsw VIN VSS ON ONB S D
 * main switch, deep n-well
 XMS D G S S sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ~400 ohm at Vgs 1 V, 4 slices in parallel
@@ -12,7 +12,7 @@ Cdpw S VIN 4f $ 3x3 um p-well in the deep n-well at VIN, ~0.4 fF/um2 reverse bia
 Cdnw VIN VSS 4f $ 6x6 um deep n-well to substrate
 
 * bootstrap capacitor
-XCB T BT sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 145 fF, ~8x the gate node, Vgs ~0.88 VIN
+XCB T BT sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF: Vgs ~0.85 VIN, leaving room for the entry kick on the bucket side
 Cw_bt BT VSS 3f $ wire load est. with bottom plate
 
 * off phase: cap to VIN, gate and bottom plate to VSS
@@ -40,9 +40,10 @@ Cw_y Y VSS 2f $ wire load est.
 * replaces a third transfer switch between the two bottom plates.
 .subckt pump_slice VIN VSS VE VG VR VAIN PH1 PH2
 * buckets
-XCC CT M sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3 pF, alpha ~0.5 with 4 slices against the pass gate
-Cw_cbp CT VSS 30f $ C bottom plate on CT, est. 1.5% of C plus perimeter
-XCB M BT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3 pF
+* Bottom plates (c1) go on CT, which VE drives, and on M, so that VG's own node carries no plate.
+XCC M CT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3 pF, alpha ~0.5 with 4 slices against the pass gate
+Cw_cbp CT VSS 30f $ C bottom plate on CT, est. 2% of C with its perimeter
+XCB BT M sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3 pF
 Cw_bbp M VSS 30f $ B bottom plate on M, kept off VG to spare ripple
 
 * sample switches

@@ -18,9 +18,9 @@ XMPA A P VIN VIN sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=8 ad=9.28 as=9.28 pd=36
 XM1 X1 A VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ threshold device, 0.2 uA, L 4 for low DIBL
 XMX X1 X1 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4 ad=2.32 as=2.32 pd=10.32 ps=14.32 $ takes the other 0.8 uA
 XM2 N2 X1 VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=2 nf=6 ad=3.48 as=3.48 pd=15.48 ps=19.48 $ 1.5x MX, 1.35x at its lower drain voltage
-XMC2 P D N2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16 $ lvt: holds M2 drain at 0.2-0.3 V whatever VIN, fs hot included
-XRA A T VSS sky130_fd_pr__res_high_po w=0.35 l=174.1 $ 170 kohm; with MPD's 0.3 uA, VR = 0.475 VA
-XRB T VSS VSS sky130_fd_pr__res_high_po w=0.35 l=126.1 $ 124 kohm
+XMC2 P X1 N2 VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32 $ gate X1, lvt, wide: holds M2 drain at 0.10-0.13 V whatever VIN
+XRA A T VSS sky130_fd_pr__res_high_po w=0.35 l=267.65 $ with MPD's current, VR = 0.14 VA = 0.090 V typical
+XRB T VSS VSS sky130_fd_pr__res_high_po w=0.35 l=32.55 $ RA + RB kept at 300 um: same loop current
 
 * START-UP
 XMSUP S ENB SU VIN sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small: little kick from ENB onto S
@@ -45,15 +45,15 @@ XMOFFVR VR ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.5
 
 * VAIN DIVIDER AND BUFFER
 XMSW VT ENB VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16 $ < 0.2% of the divider
-XRTOP VT TA VSS sky130_fd_pr__res_high_po w=0.35 l=380 $ 445 kohm in all: 4 uA at 1.8 V
-XRBOT TA VSS VSS sky130_fd_pr__res_high_po w=0.35 l=77.2 $ A = 0.170 with heads and switch
+XRTOP VT TA VSS sky130_fd_pr__res_high_po w=0.35 l=434.3 $ 445 kohm in all: 4 uA at 1.8 V
+XRBOT TA VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23.4 $ A = 0.050 with heads, switch and buffer
 XMPD2 D2 P VIN VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.15 uA into the tap
 XMPS NS P VIN VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twin of MPD2
-XMNS NS NS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSK TA NS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes MPD2's current back out
+XMNS NS NS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W 4: weak inversion
+XMSK TA NS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes MPD2's current back out; near saturation at TA 55 mV
 XMD2 D2 D2 TA VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/8 of M32
 XMPC2 XA P VIN VIN sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=8 ad=9.28 as=9.28 pd=36.64 ps=44.64
-XM32 XA D2 OA VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=2 nf=8 ad=9.28 as=9.28 pd=36.64 ps=44.64 $ 8x MD2 at 8x current
+XM32 XA D2 OA VSS sky130_fd_pr__nfet_01v8_lvt W=25.6 L=2 nf=8 ad=7.424 as=7.424 pd=29.31 ps=37.31 $ 6.4x MD2 at 8x current: cancels its DIBL offset
 XM42 OA XA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM52 VIN D2 OA VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ class AB source, 0.4 uA idle
 XRIA OA VAIN VSS sky130_fd_pr__res_high_po w=0.35 l=4 $ 5 kohm

@@ -7,7 +7,7 @@ XMENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1
 * BETA MULTIPLIER
 XMB1 vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ tail density, weak to moderate inversion
 XMB2 vbp vbn rsource VSS sky130_fd_pr__nfet_01v8 L=1 W=40 nf=8 ad=11.6 as=11.6 pd=44.64 ps=54.64 $ K = 8: dVgs = n Ut ln 8 across RB, ~75 mV against Vt mismatch
-XRB rsource VSS VSS sky130_fd_pr__res_high_po w=0.35 l=70 $ sets ~1 uA, gm ~ 1/R
+XRB rsource VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76 $ sets ~0.9 uA, gm ~ 1/R; room for the output branches
 XMB3 bias3 vbp VIN VIN sky130_fd_pr__pfet_01v8_lvt L=2 W=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ long, matched to XMB4
 XMB3C vbn vbpc bias3 VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=13 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ cascoded, so VIN barely moves the bias
 XMB4 bias4 vbp VIN VIN sky130_fd_pr__pfet_01v8_lvt L=2 W=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
@@ -22,12 +22,12 @@ XMST vbp start VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 ad=0.29 as=0.29 pd=2.58 p
 XMSTC vbpc start VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the bias cascodes
 
 * CASCODE BIAS
-XRP VIN pcsource VSS sky130_fd_pr__res_high_po w=0.35 l=185 $ ~0.2 V across each folding source, for its gds
+XRP VIN pcsource VSS sky130_fd_pr__res_high_po w=0.35 l=185 $ ~0.2 V of headroom under each bias cascode
 XMPCD vbpc vbpc pcsource VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=13 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ cascode density at 1 uA
 XMPCS vbpc vbn VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * INPUT PAIR AND TAIL
-* Each input is split 3:1. The small quarter drives a cascoded PMOS diode whose x3.6 mirror is the
+* Each input is split 3:1. The small quarter drives a PMOS diode whose x2.7 mirror is the
 * folding source of the other side, so its signal returns multiplied and adds to the main part.
 XMINPA foldm INP tail VSS sky130_fd_pr__nfet_01v8 L=1 W=300 nf=30 ad=87 as=87 pd=317.4 ps=337.4 $ weak inversion, gm/Id ~ 23, area for offset
 XMINPB diodeo INP tail VSS sky130_fd_pr__nfet_01v8 L=1 W=100 nf=10 ad=29 as=29 pd=105.8 ps=125.8
@@ -36,46 +36,47 @@ XMINNB diodem INN tail VSS sky130_fd_pr__nfet_01v8 L=1 W=100 nf=10 ad=29 as=29 p
 XMTAIL tail vbn VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=320 nf=64 ad=92.8 as=92.8 pd=357.12 ps=367.12 $ 64 x XMB1, Vdsat ~ 0.1 V under the pair at ss 0 C
 
 * RECYCLING FOLDING SOURCES
-XMDM diodemx diodem VIN VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=55 nf=10 ad=15.95 as=15.95 pd=60.8 ps=71.8 $ 10 fingers of 5.5 um, mirror 36
-XMDMC diodem vbpc diodemx VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=100 nf=10 ad=29 as=29 pd=105.8 ps=125.8 $ diode sees the Vsd of its mirror
-XMPM foldm diodem VIN VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=198 nf=36 ad=57.42 as=57.42 pd=218.88 ps=229.88 $ 3.6 x XMDM: cascode current 0.15 of a side
-XMDO diodeox diodeo VIN VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=55 nf=10 ad=15.95 as=15.95 pd=60.8 ps=71.8
-XMDOC diodeo vbpc diodeox VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=100 nf=10 ad=29 as=29 pd=105.8 ps=125.8
-XMPO foldo diodeo VIN VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=198 nf=36 ad=57.42 as=57.42 pd=218.88 ps=229.88
+XMDM diodem diodem VIN VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=55 nf=10 ad=15.95 as=15.95 pd=60.8 ps=71.8 $ 10 fingers of 5.5 um, mirror 27; plain diode: its mirror sits one Vsg down too
+XMPM foldm diodem VIN VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=148.5 nf=27 ad=43.07 as=43.07 pd=164.16 ps=175.16 $ 2.7 x XMDM: 0.07 of a side short of the main device
+XMDO diodeo diodeo VIN VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=55 nf=10 ad=15.95 as=15.95 pd=60.8 ps=71.8
+XMPO foldo diodeo VIN VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=148.5 nf=27 ad=43.07 as=43.07 pd=164.16 ps=175.16
 
-* CASCODES
-XMCM vcasn vbpc foldm VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=60 nf=6 ad=17.4 as=17.4 pd=63.48 ps=83.48 $ weak inversion, low Vdsat
-XMCO OUT vbpc foldo VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=60 nf=6 ad=17.4 as=17.4 pd=63.48 ps=83.48
+* DEFICIT DIODES
+* Each folding node takes the rest of its main device's current from a PMOS diode: the
+* difference of two large currents, so the output branch carries little standing current.
+XMFM foldm foldm VIN VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=55 nf=10 ad=15.95 as=15.95 pd=60.8 ps=71.8 $ ~2.5 uA, weak inversion; L 1 keeps the mirror pole high
+XMFO foldo foldo VIN VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=55 nf=10 ad=15.95 as=15.95 pd=60.8 ps=71.8
 
-* CASCODE MIRROR
-XRN vcasn vmirror VSS sky130_fd_pr__res_high_po w=0.35 l=38 $ self-bias, ~0.15 V across the mirror
-XMNCM vmirror vcasn mirrorm VSS sky130_fd_pr__nfet_01v8 L=0.5 W=22 nf=2 ad=6.38 as=6.38 pd=23.16 ps=45.16 $ weak inversion, low Vdsat
-XMNCO OUT vcasn mirroro VSS sky130_fd_pr__nfet_01v8 L=0.5 W=22 nf=2 ad=6.38 as=6.38 pd=23.16 ps=45.16
-XMNM mirrorm vmirror VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=18 nf=2 ad=5.22 as=5.22 pd=19.16 ps=37.16 $ low gm/Id, small share of the offset
-XMNO mirroro vmirror VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=18 nf=2 ad=5.22 as=5.22 pd=19.16 ps=37.16
+* OUTPUT BRANCH
+* A single PMOS to VIN: OUT stays linear to VIN - 0.1 V, where a cascoded stack cannot.
+XMUP OUT foldm VIN VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=82.5 nf=15 ad=23.93 as=23.93 pd=91.2 ps=101.2 $ 1.5 x XMFM: gm gain 1.5, low standing current
+XMFOM pdrive foldo VIN VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=55 nf=10 ad=15.95 as=15.95 pd=60.8 ps=71.8 $ 1 x XMFO, turns the other side over
+XMND pdrive pdrive VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=20 nf=4 ad=5.8 as=5.8 pd=22.32 ps=32.32 $ low density, low Vdsat at OUT
+XMDN OUT pdrive VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=30 nf=6 ad=8.7 as=8.7 pd=33.48 ps=43.48 $ 1.5 x XMND, long for output resistance
 
 * OUTPUT CLAMPS
-* Source followers from fixed references: each conducts exponentially in its source voltage
-* (slope 1/Ut), so a full overload is taken near 0.1 V from a rail while the linear range loses
-* little. The low clamp must not hang on vcasn, which rises in overload and would fold the
-* transfer curve back.
+* Low clamp only: a source follower from a fixed reference conducts exponentially in its source
+* voltage (slope 1/Ut), so the full overload is taken above 0.1 V. No high clamp: one that takes
+* the overload at VIN - 0.04 V leaks tens of uS at VIN - 0.1 V. The reference does not move in
+* overload, so the transfer curve does not fold back.
 XMCLR clampx vbp VIN VIN sky130_fd_pr__pfet_01v8_lvt L=2 W=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 1 uA
 XMCLRC vclamp vbpc clampx VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=13 ad=3.77 as=3.77 pd=26.58 ps=26.58
-XRCL vclamp clampd VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ clamp gate a PTAT step above a Vgs
+XRCL vclamp clampd VSS sky130_fd_pr__res_high_po w=0.35 l=270 $ clamp gate a PTAT step above a Vgs
 XMCLD clampd clampd VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ L 2 pair with XMCLN for matching
-XMCLN VIN vclamp OUT VSS sky130_fd_pr__nfet_01v8 L=2 W=40 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32 $ low clamp, ~0.12 V under full overload
-XMCLP VSS vbpc OUT VIN sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=6 ad=17.4 as=17.4 pd=63.48 ps=83.48 $ high clamp, VIN - 0.15 V at worst
+XMCLN VIN vclamp OUT VSS sky130_fd_pr__nfet_01v8 L=2 W=80 nf=8 ad=23.2 as=23.2 pd=84.64 ps=104.64 $ low clamp, >= 0.1 V under the full 1.5 x tail overload
 
 * DISABLE
 XMOFFP vbp EN VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMOFFC vbpc EN VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMOFFN vbn ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMOFFA vcasn ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOFFM foldm EN VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output branch off
+XMOFFO foldo EN VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOFFD pdrive ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMOFFL vclamp ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPULL OUT EN VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OUT to VIN, pass device off at enable
 
 * MILLER CAPACITOR
-* 40 x 38 um x 38 um, ~116 pF: gm/(2 pi Cc) ~ 1.3 MHz at typical; top plate on OUT, bottom plate on CC
+* 55 x 38 um x 38 um, ~160 pF: gm/(2 pi Cc) ~ 1.2 MHz at typical; top plate on OUT, bottom plate on CC
 XCC0 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 XCC1 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 XCC2 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
@@ -116,15 +117,29 @@ XCC36 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 XCC37 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 XCC38 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 XCC39 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC40 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC41 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC42 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC43 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC44 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC45 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC46 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC47 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC48 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC49 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC50 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC51 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC52 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC53 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCC54 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 * WIRE LOADS
-Cw_cc CC VSS 1.8p $ wire load est.: bottom plates and strap to VOUT
+Cw_cc CC VSS 2.4p $ wire load est.: bottom plates and strap to VOUT
 Cw_out OUT VSS 150f $ wire load est.: top plate strap and route to the pump
 Cw_vbp vbp VSS 20f $ wire load est.
 Cw_vbn vbn VSS 15f $ wire load est.
 Cw_vbpc vbpc VSS 10f $ wire load est.
-Cw_vcasn vcasn VSS 8f $ wire load est.
-Cw_vmirror vmirror VSS 5f $ wire load est.
+Cw_pdrive pdrive VSS 5f $ wire load est.
 Cw_tail tail VSS 10f $ wire load est.
 Cw_foldm foldm VSS 10f $ wire load est.
 Cw_foldo foldo VSS 10f $ wire load est.

@@ -24,15 +24,15 @@ XMPA P1 A VIN VIN sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.2
 XMPB Y B P1 VIN sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends pg_nor2
 
-* OAI21: Y = not((A1 or A2) and B)
-.subckt pg_oai21 A1 A2 B Y VIN VSS
+* AOI21: Y = not((A1 and A2) or B)
+.subckt pg_aoi21 A1 A2 B Y VIN VSS
 XMNA1 Y A1 N1 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ two in series
-XMNA2 Y A2 N1 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-XMNB N1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-XMPA1 P1 A1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ two in series
-XMPA2 Y A2 P1 VIN sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMPB Y B VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-.ends pg_oai21
+XMNA2 N1 A2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPA1 P1 A1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ in series with B
+XMPA2 P1 A2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMPB Y B P1 VIN sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94
+.ends pg_aoi21
 
 * TRANSMISSION GATE: on while C high
 .subckt pg_tg A B C CB VIN VSS
@@ -48,124 +48,134 @@ XMP1 Y CB P1 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=
 XMP2 P1 A VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends pg_cinv
 
-* D FLIP-FLOP, RISING EDGE, RESET TO 0 WHILE RB LOW
-* master holds NAND(M, RB) so a reset released while CK is high keeps Q at 0
-.subckt pg_dffr D CK RB Q QB VIN VSS
-XCKN CK CKN VIN VSS pg_inv $ one local stage: CK itself is the true clock
-XRST RB RST VIN VSS pg_inv
+* D FLIP-FLOP, RISING EDGE OF CK, RESET TO 0 WHILE RB LOW (RST = not RB)
+* clock pair and reset pair come from shared buffers: no local inverters
+* master holds NAND(M, RB) so a reset released while CK is high still holds Q at 0
+.subckt pg_dffr D CK CKB RB RST Q VIN VSS
 * master, open while CK low
-XTM D M CKN CK VIN VSS pg_tg
+XTM D M CKB CK VIN VSS pg_tg
 XMB M RB MB VIN VSS pg_nand2
-XFM MB M CK CKN VIN VSS pg_cinv
+XFM MB M CK CKB VIN VSS pg_cinv
 * slave, open while CK high
-XTS MB S CK CKN VIN VSS pg_tg
-XQ S RST Q VIN VSS pg_nor2 wn=0.64 wp=2 $ Q drives a slice, the next stage and the QB inverter
-XFS Q S CKN CK VIN VSS pg_cinv
-XQB Q QB VIN VSS pg_inv wn=0.84 wp=1.68 $ QB drives a slice and the next-state logic
+XTS MB S CK CKB VIN VSS pg_tg
+XQ S RST Q VIN VSS pg_nor2 wn=0.64 wp=2 $ Q drives a pair, the next stage and a QB inverter
+XFS Q S CKB CK VIN VSS pg_cinv
 Cw_m M VSS 0.5f $ wire load est.
 Cw_s S VSS 0.5f $ wire load est.
-Cw_ck CKN VSS 1f $ wire load est.
 .ends pg_dffr
 
-* CLOCK GATE: latch open while CK low, GCK = CK and latched EN
-.subckt pg_icg CK CKB EN GCK VIN VSS
+* CLOCK GATE: latch open while CK low, GCK = CK and latched EN, GCKB = not GCK
+.subckt pg_icg CK CKB EN GCK GCKB VIN VSS
 XTL EN L CKB CK VIN VSS pg_tg
 XLB L LB VIN VSS pg_inv
 XFL LB L CK CKB VIN VSS pg_cinv
-XG CK L GN VIN VSS pg_nand2 wn=1 wp=1
-XGCK GN GCK VIN VSS pg_inv wn=1 wp=2 $ drives four flops' clock inputs
+XG CK L GCKB VIN VSS pg_nand2 wn=1.26 wp=1.26 $ four flops' complement clock and the GCK inverter
+XGCK GCKB GCK VIN VSS pg_inv wn=1 wp=2 $ four flops' clock inputs
 Cw_l L VSS 0.5f $ wire load est.
 .ends pg_icg
 
-* NON-OVERLAP SLICE
-* S = X and OE. Each phase's NAND waits for the other phase's output, taken at the loaded pin
-* through an RC delay, so the gap holds whatever the pin's edge. The C is an nfet gate: above Vt
-* (reached at 1.8 V before the next stage trips) it is ~3x its depletion value below Vt, which
-* offsets the faster gates at 1.8 V. Gap 2.6 ns at ff 1.8 V 70 C, 6.6 ns at fs 1.1 V 0 C.
-.subckt pg_slice X OE PH1 PH2 VIN VSS
-XSB X OE SB VIN VSS pg_nand2
-XS SB S VIN VSS pg_inv
-* transfer phase
-XA2 S F1 A2 VIN VSS pg_nand2 wn=1 wp=1.26 $ drives the 2 um driver
-XD2 A2 O2 VIN VSS pg_inv wn=2 wp=5 $ 50 fF load: R_on ~0.4 ns of the edge at ss 1.1 V
-XR2 O2 PH2 VSS sky130_fd_pr__res_high_po w=0.35 l=2.5 $ ~3 kohm: edges 0.3-1 ns over corners
-* sample phase
-XA1 SB F2 A1 VIN VSS pg_nand2
-XD1 A1 O1 VIN VSS pg_inv wn=1 wp=2.5 $ 25 fF load
-XR1 O1 PH1 VSS sky130_fd_pr__res_high_po w=0.35 l=4 $ ~4.7 kohm: edges 0.3-1 ns over corners
-* delays, PH1 to F1 (inverted) and PH2 to F2 (inverted)
-XE1A PH1 E1A VIN VSS pg_inv wn=0.84 wp=3 $ R_on well below the delay resistor
-XR1D E1A E1R VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ ~47 kohm, poly: little corner spread
-XM1D VSS E1R VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 120 fF in inversion, ~40 fF depleted
-XC1 A1 C1 VIN VSS pg_inv wn=0.42 wp=1.68 $ trips high: sees the command before the driver does
-XK1 E1R C1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties 120 fF in ~0.1 ns; clears the delay once PH1 is commanded high: a pulse cut short still waits the full gap
-XE1B E1R A1 E1B VIN VSS pg_nand2 wn=0.84 wp=0.64 $ A1 low (PH1 commanded) blocks PH2 at once
-XE1C E1B F1 VIN VSS pg_inv wn=0.64 wp=1.5 $ drives the 1 um NAND
-XE2A PH2 E2A VIN VSS pg_inv wn=0.84 wp=3
-XR2D E2A E2R VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ ~47 kohm
-XM2D VSS E2R VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XC2 A2 C2 VIN VSS pg_inv wn=0.42 wp=1.68
-XK2 E2R C2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XE2B E2R A2 E2B VIN VSS pg_nand2 wn=0.84 wp=0.64
-XE2C E2B F2 VIN VSS pg_inv wn=0.64 wp=1.5
-Cw_a1 A1 VSS 1f $ wire load est.
-Cw_a2 A2 VSS 1f $ wire load est.
-Cw_o1 O1 VSS 1f $ wire load est.
-Cw_o2 O2 VSS 1f $ wire load est.
-Cw_ph1 PH1 VSS 2f $ wire load est. to the pin
-Cw_ph2 PH2 VSS 2f $ wire load est. to the pin
-.ends pg_slice
+* NON-OVERLAP PAIR FOR ONE COUNTER BIT
+* A = Q and not FB, B = not Q and not FA; FA, FB: "A (B) high within one delay", poly R into a
+* pfet gate capacitor to VIN (~3x larger once the node is more than |Vt| below VIN, which
+* offsets the faster gates at 1.8 V: the node falls to the NOR's low trip point).
+* A drives PH2 of slice k and PH1 of slice k+4, B drives PH1 of slice k and PH2 of slice k+4.
+* PB (not P) gates every PH2 low, ENP1 (not N) lets PH1 fall: P and N are a pair of their own.
+.subckt pg_pair Q QB PB ENP1 PH2A PH1A PH2B PH1B VIN VSS
+* A side
+XAR QB FB AR VIN VSS pg_nor2 wn=0.64 wp=2.5 $ light load: trips on the slow RC ramp
+XAN AR AN VIN VSS pg_inv wn=2 wp=4 $ regenerates; drives a 10 um pfet and a PH1 driver
+XRA AR FA VSS sky130_fd_pr__res_high_po w=0.35 l=80 $ ~73 kohm, poly: little corner spread
+XCA VIN FA VIN VIN sky130_fd_pr__pfet_01v8_lvt w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ ~120 fF inverted, ~40 fF depleted
+XDA2 PB AN OA2 VIN VSS pg_nor2 wn=2 wp=10 $ PH2 = A and P; two 10 um in series: 50 fF load
+XRA2 OA2 PH2A VSS sky130_fd_pr__res_high_po w=0.35 l=2.2 $ ~2.7 kohm: edges 0.3-1 ns over corners
+XDA1 AN ENP1 OA1 VIN VSS pg_nand2 wn=1.4 wp=2.5 $ PH1 = A or N; 25 fF load
+XRA1 OA1 PH1A VSS sky130_fd_pr__res_high_po w=0.35 l=3.5 $ ~4.2 kohm: edges 0.3-1 ns over corners
+* B side
+XBR Q FA BR VIN VSS pg_nor2 wn=0.64 wp=2.5
+XBN BR BN VIN VSS pg_inv wn=2 wp=4
+XRB BR FB VSS sky130_fd_pr__res_high_po w=0.35 l=80 $ ~73 kohm
+XCB VIN FB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XDB2 PB BN OB2 VIN VSS pg_nor2 wn=2 wp=10
+XRB2 OB2 PH2B VSS sky130_fd_pr__res_high_po w=0.35 l=2.2 $ ~2.7 kohm
+XDB1 BN ENP1 OB1 VIN VSS pg_nand2 wn=1.4 wp=2.5
+XRB1 OB1 PH1B VSS sky130_fd_pr__res_high_po w=0.35 l=3.5 $ ~4.2 kohm
+Cw_ar AR VSS 0.5f $ wire load est.
+Cw_an AN VSS 2f $ wire load est.
+Cw_br BR VSS 0.5f $ wire load est.
+Cw_bn BN VSS 2f $ wire load est.
+Cw_fa FA VSS 1f $ wire load est.
+Cw_fb FB VSS 1f $ wire load est.
+Cw_oa2 OA2 VSS 1f $ wire load est.
+Cw_oa1 OA1 VSS 1f $ wire load est.
+Cw_ob2 OB2 VSS 1f $ wire load est.
+Cw_ob1 OB1 VSS 1f $ wire load est.
+Cw_ph2a PH2A VSS 2f $ wire load est. to the pin
+Cw_ph1a PH1A VSS 2f $ wire load est. to the pin
+Cw_ph2b PH2B VSS 2f $ wire load est. to the pin
+Cw_ph1b PH1B VSS 2f $ wire load est. to the pin
+.ends pg_pair
 
 * PHASE GENERATOR
 .subckt phase_gen VIN VSS CLK EN HOLD PH1_0 PH1_1 PH1_2 PH1_3 PH1_4 PH1_5 PH1_6 PH1_7
 + PH2_0 PH2_1 PH2_2 PH2_3 PH2_4 PH2_5 PH2_6 PH2_7
 * INPUT BUFFERS
-XCI1 CLK CLKN VIN VSS pg_inv wn=0.84 wp=1.68 $ drives five flops' clock pairs
+XCI1 CLK CLKN VIN VSS pg_inv wn=0.84 wp=1.68 $ two flops and the gate latch
 XCI2 CLKN CLKP VIN VSS pg_inv wn=0.84 wp=1.68
 XEI1 EN ENN VIN VSS pg_inv
 XEI2 ENN ENI VIN VSS pg_inv
 XHI1 HOLD HOLDN VIN VSS pg_inv
-XHI2 HOLDN HOLDI VIN VSS pg_inv
 
 * ENABLE SYNCHRONISER, on CLK falling edges (mid-way between counter edges)
-XSE1 VIN CLKN ENI E1 E1B VIN VSS pg_dffr
-XSE2 E1 CLKN ENI E2 E2B VIN VSS pg_dffr
-XOE1 E2 OEN VIN VSS pg_inv
-XOE2 OEN OE VIN VSS pg_inv wn=0.84 wp=1.68 $ eight slice gates
-* counter released one clock after the outputs: the four slices that start in transfer get >= 1.5 periods
-* and OE falls before any counter output moves when EN goes low
-XSE3 OE CLKN OE E3 E3B VIN VSS pg_dffr
-XRN1 E3 RUNN VIN VSS pg_inv
-XRN2 RUNN RUN VIN VSS pg_inv wn=0.64 wp=1.26 $ four flop resets
+XSE1 VIN CLKN CLKP ENI ENN E1 VIN VSS pg_dffr
+XSE2 E1 CLKN CLKP ENI ENN OE VIN VSS pg_dffr
+XOEI OE OEN VIN VSS pg_inv
 
-* CLOCK GATE: HOLD taken on the CLK falling edge, latched while CLK low
-XSH HOLDI CLKN ENI HS HSB VIN VSS pg_dffr
-XICG CLKP CLKN HSB GCLK VIN VSS pg_icg
+* ENABLE PAIR: ENP1 rises with OE, P one delay later; P falls with OE, ENP1 one delay later
+* ENDLY: "ENP1 high for one delay", cleared while N high; PLOW: "P low for one delay", cleared while P high
+XPN OE ENDLY PNS VIN VSS pg_nand2 wn=0.84 wp=0.64 $ trip like the pairs' delay inputs
+XPI PNS P VIN VSS pg_inv wn=1 wp=2
+XPB P PB VIN VSS pg_inv wn=3 wp=6 $ eight 10 um pfet gates, ~250 fF
+XR1D ENP1 ENDLY VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ ~46 kohm
+XC1D VSS ENDLY VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XK1D ENDLY N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties 120 fF in ~0.1 ns
+XEPS OEN PLOW ENPS VIN VSS pg_nand2 wn=0.84 wp=0.64
+XNI ENPS N VIN VSS pg_inv wn=0.84 wp=1.68 $ four flop resets and the ENP1 buffer
+XEP1 N ENP1 VIN VSS pg_inv wn=2 wp=4 $ eight PH1 drivers, four flop resets
+XR2D PB PLOW VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ ~46 kohm
+XC2D VSS PLOW VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XK2D PLOW P VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a P pulse cut short still waits the full delay
+
+* CLOCK GATE: HOLD latched while CLK low
+XICG CLKP CLKN HOLDN GCLK GCLKB VIN VSS pg_icg
 
 * SELF-CORRECTING JOHNSON COUNTER: D0 = not Q3, D1 = Q0 and (Q1 or not Q3), D2 = Q1, D3 = Q2
-XF0 QB3 GCLK RUN Q0 QB0 VIN VSS pg_dffr
-XD1 Q1 QB3 Q0 D1N VIN VSS pg_oai21
-XD1I D1N D1 VIN VSS pg_inv
-XF1 D1 GCLK RUN Q1 QB1 VIN VSS pg_dffr
-XF2 Q1 GCLK RUN Q2 QB2 VIN VSS pg_dffr
-XF3 Q2 GCLK RUN Q3 QB3 VIN VSS pg_dffr
+* reset by ENP1: the counter moves only once every PH1 is enabled, and holds until every PH1 is high again
+XF0 QB3 GCLK GCLKB ENP1 N Q0 VIN VSS pg_dffr
+XD1 QB1 Q3 QB0 D1 VIN VSS pg_aoi21
+XF1 D1 GCLK GCLKB ENP1 N Q1 VIN VSS pg_dffr
+XF2 Q1 GCLK GCLKB ENP1 N Q2 VIN VSS pg_dffr
+XF3 Q2 GCLK GCLKB ENP1 N Q3 VIN VSS pg_dffr
+XQB0 Q0 QB0 VIN VSS pg_inv wn=0.84 wp=1.68 $ QB drives a pair and the next-state logic
+XQB1 Q1 QB1 VIN VSS pg_inv wn=0.84 wp=1.68
+XQB2 Q2 QB2 VIN VSS pg_inv wn=0.84 wp=1.68
+XQB3 Q3 QB3 VIN VSS pg_inv wn=0.84 wp=1.68
 
-* EIGHT SLICES: X_0..3 = Q0..Q3, X_4..7 = not Q0..not Q3
-XP0 Q0 OE PH1_0 PH2_0 VIN VSS pg_slice
-XP1 Q1 OE PH1_1 PH2_1 VIN VSS pg_slice
-XP2 Q2 OE PH1_2 PH2_2 VIN VSS pg_slice
-XP3 Q3 OE PH1_3 PH2_3 VIN VSS pg_slice
-XP4 QB0 OE PH1_4 PH2_4 VIN VSS pg_slice
-XP5 QB1 OE PH1_5 PH2_5 VIN VSS pg_slice
-XP6 QB2 OE PH1_6 PH2_6 VIN VSS pg_slice
-XP7 QB3 OE PH1_7 PH2_7 VIN VSS pg_slice
+* FOUR PAIRS: slice k follows Qk, slice k+4 follows not Qk
+XP0 Q0 QB0 PB ENP1 PH2_0 PH1_4 PH2_4 PH1_0 VIN VSS pg_pair
+XP1 Q1 QB1 PB ENP1 PH2_1 PH1_5 PH2_5 PH1_1 VIN VSS pg_pair
+XP2 Q2 QB2 PB ENP1 PH2_2 PH1_6 PH2_6 PH1_2 VIN VSS pg_pair
+XP3 Q3 QB3 PB ENP1 PH2_3 PH1_7 PH2_7 PH1_3 VIN VSS pg_pair
 
 * WIRE LOADS
-Cw_clkn CLKN VSS 4f $ wire load est., five flops
-Cw_clkp CLKP VSS 2f $ wire load est.
+Cw_clkn CLKN VSS 3f $ wire load est., two flops and the latch
+Cw_clkp CLKP VSS 3f $ wire load est.
 Cw_gclk GCLK VSS 5f $ wire load est., four flops
-Cw_oe OE VSS 12f $ wire load est., eight-slice bus
-Cw_run RUN VSS 5f $ wire load est.
+Cw_gclkb GCLKB VSS 5f $ wire load est., four flops
+Cw_pb PB VSS 12f $ wire load est., eight-driver bus
+Cw_enp1 ENP1 VSS 12f $ wire load est., eight drivers and four resets
+Cw_n N VSS 5f $ wire load est.
+Cw_endly ENDLY VSS 1f $ wire load est.
+Cw_plow PLOW VSS 1f $ wire load est.
 Cw_q0 Q0 VSS 2f $ wire load est.
 Cw_q1 Q1 VSS 2f $ wire load est.
 Cw_q2 Q2 VSS 2f $ wire load est.

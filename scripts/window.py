@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Gate-drive window of the pass device per corner, and the offset slope A that best fits it."""
+"""Gate-drive window of the pass device per corner, and the offset slope A that fits it."""
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -10,11 +11,12 @@ VINS = [1.1, 1.8]
 FIGURES = ["vsg_light_v", "vsg_heavy_v", "vr_v", "vain_v"]
 
 VE_MIN = 0.2  # OTA linear floor
-DV_TOP = 0.2  # OTA linear headroom below VIN
+DV_TOP = 0.1  # OTA linear headroom below VIN (revised OTA)
 VE_CLAMP = 0.1  # OTA output clamp from either rail
 VSG_OXIDE = 1.8  # largest source-to-gate voltage
 VIN_TOP = 1.8  # V_OS = A*(VIN - VIN_TOP)
 A_STEP = 0.005
+MARGIN_MIN = 0.025  # 4 sigma of V_OS from mismatch
 
 SUMMARY = re.compile(r"^window (\S+) vdd=([0-9.]+): (.*)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -66,10 +68,9 @@ def margins(rows, slope):
     return result
 
 
-def choose_slope(rows, a_min=0.0, a_max=0.5, step=A_STEP):
-    """Slope on the grid whose margins, smallest first, are largest; ties go to the smaller slope."""
-    if not rows:
-        raise ValueError("no rows")
+def choose_slope_balanced(rows, a_min=0.0, a_max=0.5, step=A_STEP):
+    """Fall-back rule: slope whose margins, smallest first, are largest; ties go to the smaller slope."""
+    check_rows(rows)
     count = int(round((a_max - a_min) / step))
     best = None
     for index in range(count + 1):
@@ -78,6 +79,41 @@ def choose_slope(rows, a_min=0.0, a_max=0.5, step=A_STEP):
         if best is None or ranked > best[1]:
             best = (slope, ranked)
     return best[0]
+
+
+def check_rows(rows):
+    """Rows are (label, vin, vsg_light, vsg_heavy) with finite numbers. Raises ValueError."""
+    if not rows:
+        raise ValueError("no rows")
+    for row in rows:
+        if len(row) != 4:
+            raise ValueError(f"row {row!r}: want (label, vin, vsg_light, vsg_heavy)")
+        for value in row[1:]:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError(f"row {row[0]!r}: {value!r} is not a finite number")
+
+
+def depends_on_slope(vin):
+    """V_OS = A*(VIN - VIN_TOP) is zero at VIN_TOP whatever A is."""
+    return abs(vin - VIN_TOP) > 1e-9
+
+
+def choose_slope(rows, a_min=0.0, a_max=0.5, step=A_STEP, margin_min=MARGIN_MIN):
+    """Largest slope on the grid whose A-dependent margins are all >= margin_min.
+
+    Returns (slope, met). Rows at VIN_TOP do not depend on A and do not set it. If no slope
+    meets margin_min, falls back to choose_slope_balanced over all rows with met = False.
+    """
+    check_rows(rows)
+    dependent = [row for row in rows if depends_on_slope(row[1])]
+    if not dependent:
+        raise ValueError("no row depends on the slope")
+    count = int(round((a_max - a_min) / step))
+    for index in range(count, -1, -1):
+        slope = round(a_min + index * step, 6)
+        if min(value for value, _ in margins(dependent, slope)) >= margin_min - 1e-9:
+            return slope, True
+    return choose_slope_balanced(rows, a_min, a_max, step), False
 
 
 def run_corner(config, corner):
@@ -115,11 +151,19 @@ def main():
         with open(args.log, "w") as handle:
             handle.write("\n".join(outputs))
 
-    slope = choose_slope(rows, args.a_min, args.a_max)
+    slope, met = choose_slope(rows, args.a_min, args.a_max)
+    if met:
+        print(f"rule: largest A with every A-dependent margin >= {MARGIN_MIN:.3f} V")
+    else:
+        print(f"rule: no A keeps every A-dependent margin >= {MARGIN_MIN:.3f} V; "
+              "fell back to the largest smallest margin")
     print(f"chosen A = {slope:.3f}")
     print(f"VR nominal = {VIN_TOP * slope:.3f} V")
-    for value, label in sorted(margins(rows, slope)):
+    for value, label in sorted(margins([row for row in rows if depends_on_slope(row[1])], slope)):
         print(f"margin {label:22} {value:7.3f} V")
+    for value, label in sorted(margins([row for row in rows if not depends_on_slope(row[1])], slope)):
+        note = "  (negative; V_OS = 0 here, A cannot help)" if value < 0 else ""
+        print(f"fixed  {label:22} {value:7.3f} V{note}")
     return 0
 
 
