@@ -14,12 +14,12 @@ Vsense vout vload 0
 Iprog vprog prog PWL(0 0 100n 50u)
 
 .save i(Vin) i(Vsense)
-.tran 1n 3.6u
+.tran 1n 5.6u
 .control
 run
 * ten whole pump cycles, VREF and EN draw nothing
-meas tran i_supply avg i(Vin) from=1.6u to=3.6u
-meas tran i_load avg i(Vsense) from=1.6u to=3.6u
+meas tran i_supply avg i(Vin) from=3.6u to=5.6u
+meas tran i_load avg i(Vsense) from=3.6u to=5.6u
 let iq_ua = 1e6 * (-i_supply - i_load)
 echo "iq_ua = $&iq_ua"
 .endc

@@ -4,39 +4,39 @@
 .include benches/harness.inc
 
 * HOLD
-Vhold hold_s 0 PWL(0 0 2.5u 0 2.501u {vdd} 6u {vdd} 6.001u 0 8.5u 0 8.501u {vdd})
+Vhold hold_s 0 PWL(0 0 3.5u 0 3.501u {vdd} 7u {vdd} 7.001u 0 9.5u 0 9.501u {vdd})
 Rhold hold_s hold 1k
 
 * REGULATOR
 Xldo vin 0 vref vfb vout en clk hold ldo
 Vsense vout vload 0
 
-* PROBE: NINE TONES ON 400 KHZ, FROM THE HOLD EDGE
-Vt1 vout p1 SIN(0 1.5m 400k 2.5u)
-Vt2 p1 p2 SIN(0 1.5m 800k 2.5u)
-Vt3 p2 p3 SIN(0 1.5m 1.2meg 2.5u)
-Vt4 p3 p4 SIN(0 1.5m 1.6meg 2.5u)
-Vt5 p4 p5 SIN(0 1.5m 2meg 2.5u)
-Vt6 p5 p6 SIN(0 1.5m 2.4meg 2.5u)
-Vt7 p6 p7 SIN(0 1.5m 3.2meg 2.5u)
-Vt8 p7 p8 SIN(0 1.5m 4meg 2.5u)
-Vt9 p8 vfb SIN(0 1.5m 6meg 2.5u)
+* PROBE: NINE TONES ON 400 KHZ, FROM THE FIRST HOLD EDGE
+Vt1 vout p1 SIN(0 1.5m 400k 3.5u)
+Vt2 p1 p2 SIN(0 1.5m 800k 3.5u)
+Vt3 p2 p3 SIN(0 1.5m 1.2meg 3.5u)
+Vt4 p3 p4 SIN(0 1.5m 1.6meg 3.5u)
+Vt5 p4 p5 SIN(0 1.5m 2meg 3.5u)
+Vt6 p5 p6 SIN(0 1.5m 2.4meg 3.5u)
+Vt7 p6 p7 SIN(0 1.5m 3.2meg 3.5u)
+Vt8 p7 p8 SIN(0 1.5m 4meg 3.5u)
+Vt9 p8 vfb SIN(0 1.5m 6meg 3.5u)
 
-Iprog vprog prog PWL(0 50u 6.1u 50u 6.2u 500u)
+Iprog vprog prog PWL(0 50u 7.1u 50u 7.2u 500u)
 
 .save v(vin) v(vout) v(vfb) v(xldo.ve) v(xldo.vg) v(xldo.ph2_0) v(xldo.ph2_1) v(xldo.ph2_2) v(xldo.ph2_3)
 + v(xldo.ph2_4) v(xldo.ph2_5) v(xldo.ph2_6) v(xldo.ph2_7)
-.tran 1n 12u
+.tran 1n 13u
 .control
 run
 wrdata probe.txt v(vout) v(vfb) v(xldo.ve) v(xldo.vg)
 
 * slices in transfer while held
-meas tran vin_held find v(vin) at=5u
+meas tran vin_held find v(vin) at=6u
 let k = 0
 let held = 0
 while k < 8
-  meas tran ph2_mid find v(xldo.ph2_{$&k}) at=5u
+  meas tran ph2_mid find v(xldo.ph2_{$&k}) at=6u
   if ph2_mid gt vin_held/2
     let held = held + 1
   end

@@ -34,8 +34,8 @@ def write_probe(path, transfer, scale=1.0, sign=-1.0, garble=None):
     """Tones on VFB and the loop's answer on VOUT, sampled on an uneven grid as ngspice writes it."""
     freqs = [loopgain.TONE_BASE_HZ * h for h in loopgain.TONE_HARMONICS]
     rng = np.random.default_rng(7)
-    time = np.sort(rng.uniform(0, 12e-6, 30000))
-    time[0], time[-1] = 0.0, 12e-6
+    time = np.sort(rng.uniform(0, 13e-6, 32000))
+    time[0], time[-1] = 0.0, 13e-6
     vfb = np.full_like(time, 0.8)
     vout = np.full_like(time, 0.8)
     for k, freq in enumerate(freqs):
@@ -56,7 +56,7 @@ def write_probe(path, transfer, scale=1.0, sign=-1.0, garble=None):
 
 def test_known_loop_recovered(tmp_path):
     ugf, margin = exact_crossover()
-    measured_ugf, measured_margin, alpha = loopgain.analyse(write_probe(tmp_path / "p.txt", two_pole), 3.5e-6, 6e-6)
+    measured_ugf, measured_margin, alpha = loopgain.analyse(write_probe(tmp_path / "p.txt", two_pole), 4.5e-6, 7e-6)
     assert measured_ugf == pytest.approx(ugf, rel=0.03)
     assert measured_margin == pytest.approx(margin, abs=1.5)
     assert alpha == pytest.approx(0.45, rel=0.01)
@@ -64,13 +64,13 @@ def test_known_loop_recovered(tmp_path):
 
 def test_gain_doubled_moves_crossover(tmp_path):
     ugf, _ = exact_crossover()
-    measured_ugf, _, _ = loopgain.analyse(write_probe(tmp_path / "p.txt", two_pole, scale=2.0), 3.5e-6, 6e-6)
+    measured_ugf, _, _ = loopgain.analyse(write_probe(tmp_path / "p.txt", two_pole, scale=2.0), 4.5e-6, 7e-6)
     assert measured_ugf > 1.3 * ugf
 
 
 def test_wrong_sign_is_not_a_stable_loop(tmp_path):
     _, margin = exact_crossover()
-    _, measured_margin, _ = loopgain.analyse(write_probe(tmp_path / "p.txt", two_pole, sign=1.0), 3.5e-6, 6e-6)
+    _, measured_margin, _ = loopgain.analyse(write_probe(tmp_path / "p.txt", two_pole, sign=1.0), 4.5e-6, 7e-6)
     assert abs(measured_margin - margin) > 90
 
 
@@ -93,7 +93,7 @@ def test_garbled_line_fails(tmp_path):
 def test_short_row_fails(tmp_path):
     path = write_probe(tmp_path / "probe.txt", two_pole)
     with open(path, "a") as handle:
-        handle.write("1.3e-05 0.8\n")
+        handle.write("1.4e-05 0.8\n")
     assert loopgain.main(["--dir", str(tmp_path)]) == 1
 
 
