@@ -17,8 +17,8 @@ Cw_bt BT VSS 3f $ wire load est. with bottom plate
 
 * off phase: cap to VIN, gate and bottom plate to VSS
 XMB0 BT ONB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPT T G VIN T sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ recharges CB, well rides T
-XMG1 G VIN X VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode keeps G-X oxide within VIN
+XMPT T G VIN T sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ recharges CB, well rides T; L 1 for low leakage while HOLD keeps the switch on
+XMG1 G VIN X VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode keeps G-X oxide within VIN; L 0.5 for low leakage
 XMG0 X ONB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPY Y ON VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ holds the top switch off
 

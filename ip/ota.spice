@@ -76,7 +76,9 @@ XMOFFL vclamp ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145
 XMPULL OUT EN VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OUT to VIN, pass device off at enable
 
 * MILLER CAPACITOR
-* 55 x 38 um x 38 um, ~160 pF: gm/(2 pi Cc) ~ 1.2 MHz at typical; top plate on OUT, bottom plate on CC
+* 34 x 38 um x 38 um, ~100 pF: gm/(2 pi Cc) ~ 1.8 MHz at typical, which the held loop carries with
+* 47 to 62 deg; a larger C_c slows the VOUT ramp at enable (C_c times the output current)
+* top plate on OUT, bottom plate on CC
 XCC0 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 XCC1 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 XCC2 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
@@ -111,30 +113,9 @@ XCC30 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 XCC31 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 XCC32 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 XCC33 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC34 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC35 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC36 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC37 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC38 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC39 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC40 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC41 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC42 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC43 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC44 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC45 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC46 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC47 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC48 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC49 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC50 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC51 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC52 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC53 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC54 OUT CC sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 * WIRE LOADS
-Cw_cc CC VSS 2.4p $ wire load est.: bottom plates and strap to VOUT
+Cw_cc CC VSS 1.5p $ wire load est.: bottom plates and strap to VOUT
 Cw_out OUT VSS 150f $ wire load est.: top plate strap and route to the pump
 Cw_vbp vbp VSS 20f $ wire load est.
 Cw_vbn vbn VSS 15f $ wire load est.
