@@ -1,4 +1,5 @@
-* offset pump block bench: switched load, R1 junction and oxide figures
+* offset pump block bench: switched load, R1 junction and oxide figures, delivered V_OS
+* VR and VAIN are the reference's nominal outputs at A = 0.075 (divider ratio 0.106), through 2 kohm
 * PHASES, non-overlapping, 200 ohm drivers
 Vph2_0 ph2s_0 0 PULSE(0 {vdd} 1.5n 0.5n 0.5n 96.5n 200n)
 Rph2_0 ph2s_0 ph2_0 200
@@ -39,9 +40,9 @@ Ren en_s en 1k
 Vve ve_s 0 PWL(0 0.2 2u 0.2 2.01u {vdd-0.1} 4u {vdd-0.1})
 Vam ve_s ve_m 0
 Rve ve_m ve 100
-Vvr vr_s 0 0.09
+Vvr vr_s 0 0.135
 Rvr vr_s vr 2k
-Vva va_s 0 {0.05*vdd}
+Vva va_s 0 {0.106*vdd}
 Rva va_s vain 2k
 Xcg vg 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 Xp vin 0 en ve vg vr vain ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7

@@ -44,7 +44,11 @@ Cw_y Y VSS 2f $ wire load est.
 XCC M CT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3 pF, alpha ~0.5 with 4 slices against the pass gate
 Cw_cbp CT VSS 30f $ C bottom plate on CT, est. 2% of C with its perimeter
 XCB BT M sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3 pF
-Cw_bbp M VSS 30f $ B bottom plate on M, kept off VG to spare ripple
+* B's bottom plate lies over a metal shield tied to CT: the plate's 30 fF then sits across C, which
+* holds VR whatever VE is, instead of being charged from VE and VG at every entry (17 mV of V_OS at
+* VIN 1.8 V, VE 1.7 V, from the pump bench). The shield's own capacitance loads CT, which VE drives.
+Cw_bbp M CT 30f $ B bottom plate to its shield, est. 2% of B
+Cw_bsh CT VSS 30f $ shield to substrate, est.
 
 * sample switches
 XM1C CT PH1 VR VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ settles 3 pF in < 20 ns

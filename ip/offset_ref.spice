@@ -19,8 +19,8 @@ XM1 X1 A VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMX X1 X1 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4 ad=2.32 as=2.32 pd=10.32 ps=14.32 $ takes the other 0.8 uA
 XM2 N2 X1 VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=2 nf=6 ad=3.48 as=3.48 pd=15.48 ps=19.48 $ 1.5x MX, 1.35x at its lower drain voltage
 XMC2 P X1 N2 VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32 $ gate X1, lvt, wide: holds M2 drain at 0.10-0.13 V whatever VIN
-XRA A T VSS sky130_fd_pr__res_high_po w=0.35 l=267.65 $ with MPD's current, VR = 0.14 VA = 0.090 V typical
-XRB T VSS VSS sky130_fd_pr__res_high_po w=0.35 l=32.55 $ RA + RB kept at 300 um: same loop current
+XRA A T VSS sky130_fd_pr__res_high_po w=0.35 l=249.1 $ with MPD's current, VR = 0.21 VA = 0.135 V typical (A = 0.075)
+XRB T VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50.9 $ RA + RB kept at 300 um: same loop current
 
 * START-UP
 XMSUP S ENB SU VIN sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small: little kick from ENB onto S
@@ -39,14 +39,14 @@ XMPC XR P VIN VIN sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=8 ad=9.28 as=9.28 pd=3
 XM3 XR D OR VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=2 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32 $ 4x MD at 4x current
 XM4 OR XR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shunt sink, Vgs ~0.65 V keeps M3 saturated
 XM5 VIN D OR VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ class AB source, 0.3 uA idle
-XRIR OR VR VSS sky130_fd_pr__res_high_po w=0.35 l=4 $ 5 kohm isolates the decap from the loop
+XRIR OR VR VSS sky130_fd_pr__res_high_po w=0.35 l=0.8 $ 1.8 kohm isolates the decap from the loop; the pump's buckets return up to 10 uA
 XMOFFR XR ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMOFFVR VR ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VAIN DIVIDER AND BUFFER
 XMSW VT ENB VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16 $ < 0.2% of the divider
-XRTOP VT TA VSS sky130_fd_pr__res_high_po w=0.35 l=434.3 $ 445 kohm in all: 4 uA at 1.8 V
-XRBOT TA VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23.4 $ A = 0.050 with heads, switch and buffer
+XRTOP VT TA VSS sky130_fd_pr__res_high_po w=0.35 l=407.65 $ 445 kohm in all: 4 uA at 1.8 V
+XRBOT TA VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50.05 $ ratio 0.106 = A + the pump's loss 0.031, with heads, switch and buffer
 XMPD2 D2 P VIN VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.15 uA into the tap
 XMPS NS P VIN VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twin of MPD2
 XMNS NS NS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W 4: weak inversion
@@ -56,7 +56,7 @@ XMPC2 XA P VIN VIN sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=8 ad=9.28 as=9.28 pd=
 XM32 XA D2 OA VSS sky130_fd_pr__nfet_01v8_lvt W=25.6 L=2 nf=8 ad=7.424 as=7.424 pd=29.31 ps=37.31 $ 6.4x MD2 at 8x current: cancels its DIBL offset
 XM42 OA XA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM52 VIN D2 OA VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ class AB source, 0.4 uA idle
-XRIA OA VAIN VSS sky130_fd_pr__res_high_po w=0.35 l=4 $ 5 kohm
+XRIA OA VAIN VSS sky130_fd_pr__res_high_po w=0.35 l=0.8 $ 1.8 kohm: l = 4 shifted VAIN by 8 mV under the pump
 XMOFFA XA ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMOFFVA VAIN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

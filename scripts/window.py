@@ -17,6 +17,11 @@ VSG_OXIDE = 1.8  # largest source-to-gate voltage
 VIN_TOP = 1.8  # V_OS = A*(VIN - VIN_TOP)
 A_STEP = 0.005
 MARGIN_MIN = 0.025  # 4 sigma of V_OS from mismatch
+# The pump's loss: each entering slice charges its parasitics partly from VG, so with VE at the
+# top of its range the pump delivers PUMP_LOSS*VIN less offset than VAIN - VR, and about none at
+# the bottom (benches/pump.sp, every corner, shielded bucket B). The divider's ratio is
+# A + PUMP_LOSS, so that V_OS = A*(VIN - VIN_TOP) holds where the light-load bound binds.
+PUMP_LOSS = 0.031
 
 SUMMARY = re.compile(r"^window (\S+) vdd=([0-9.]+): (.*)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -56,26 +61,36 @@ def bounds(vin, vsg_light, vsg_heavy):
     return lower, upper, oxide
 
 
-def margins(rows, slope):
-    """Margins of V_OS = slope*(VIN - VIN_TOP) for rows [(label, vin, vsg_light, vsg_heavy)]."""
+def offsets(vin, slope, loss=0.0):
+    """Delivered V_OS with VE at the top (light load) and at the bottom (heavy load, clamp).
+
+    The divider's ratio is slope + loss and VR = VIN_TOP*slope; the pump loses loss*VIN at the
+    top of VE's range and nothing at the bottom.
+    """
+    top = slope * (vin - VIN_TOP)
+    return top, top + loss * vin
+
+
+def margins(rows, slope, loss=0.0):
+    """Margins of the delivered V_OS for rows [(label, vin, vsg_light, vsg_heavy)]."""
     result = []
     for label, vin, vsg_light, vsg_heavy in rows:
-        vos = slope * (vin - VIN_TOP)
+        vos_top, vos_bottom = offsets(vin, slope, loss)
         lower, upper, oxide = bounds(vin, vsg_light, vsg_heavy)
-        result.append((vos - lower, f"{label} light"))
-        result.append((upper - vos, f"{label} heavy"))
-        result.append((vos - oxide, f"{label} oxide"))
+        result.append((vos_top - lower, f"{label} light"))
+        result.append((upper - vos_bottom, f"{label} heavy"))
+        result.append((vos_bottom - oxide, f"{label} oxide"))
     return result
 
 
-def choose_slope_balanced(rows, a_min=0.0, a_max=0.5, step=A_STEP):
+def choose_slope_balanced(rows, a_min=0.0, a_max=0.5, step=A_STEP, loss=0.0):
     """Fall-back rule: slope whose margins, smallest first, are largest; ties go to the smaller slope."""
     check_rows(rows)
     count = int(round((a_max - a_min) / step))
     best = None
     for index in range(count + 1):
         slope = round(a_min + index * step, 6)
-        ranked = sorted(value for value, _ in margins(rows, slope))
+        ranked = sorted(value for value, _ in margins(rows, slope, loss))
         if best is None or ranked > best[1]:
             best = (slope, ranked)
     return best[0]
@@ -98,7 +113,7 @@ def depends_on_slope(vin):
     return abs(vin - VIN_TOP) > 1e-9
 
 
-def choose_slope(rows, a_min=0.0, a_max=0.5, step=A_STEP, margin_min=MARGIN_MIN):
+def choose_slope(rows, a_min=0.0, a_max=0.5, step=A_STEP, margin_min=MARGIN_MIN, loss=0.0):
     """Largest slope on the grid whose A-dependent margins are all >= margin_min.
 
     Returns (slope, met). Rows at VIN_TOP do not depend on A and do not set it. If no slope
@@ -111,9 +126,9 @@ def choose_slope(rows, a_min=0.0, a_max=0.5, step=A_STEP, margin_min=MARGIN_MIN)
     count = int(round((a_max - a_min) / step))
     for index in range(count, -1, -1):
         slope = round(a_min + index * step, 6)
-        if min(value for value, _ in margins(dependent, slope)) >= margin_min - 1e-9:
+        if min(value for value, _ in margins(dependent, slope, loss)) >= margin_min - 1e-9:
             return slope, True
-    return choose_slope_balanced(rows, a_min, a_max, step), False
+    return choose_slope_balanced(rows, a_min, a_max, step, loss), False
 
 
 def run_corner(config, corner):
@@ -151,7 +166,7 @@ def main():
         with open(args.log, "w") as handle:
             handle.write("\n".join(outputs))
 
-    slope, met = choose_slope(rows, args.a_min, args.a_max)
+    slope, met = choose_slope(rows, args.a_min, args.a_max, loss=PUMP_LOSS)
     if met:
         print(f"rule: largest A with every A-dependent margin >= {MARGIN_MIN:.3f} V")
     else:
@@ -159,9 +174,12 @@ def main():
               "fell back to the largest smallest margin")
     print(f"chosen A = {slope:.3f}")
     print(f"VR nominal = {VIN_TOP * slope:.3f} V")
-    for value, label in sorted(margins([row for row in rows if depends_on_slope(row[1])], slope)):
+    print(f"divider ratio = A + pump loss = {slope + PUMP_LOSS:.3f}")
+    dependent = [row for row in rows if depends_on_slope(row[1])]
+    fixed = [row for row in rows if not depends_on_slope(row[1])]
+    for value, label in sorted(margins(dependent, slope, PUMP_LOSS)):
         print(f"margin {label:22} {value:7.3f} V")
-    for value, label in sorted(margins([row for row in rows if not depends_on_slope(row[1])], slope)):
+    for value, label in sorted(margins(fixed, slope, PUMP_LOSS)):
         note = "  (negative; V_OS = 0 here, A cannot help)" if value < 0 else ""
         print(f"fixed  {label:22} {value:7.3f} V{note}")
     return 0

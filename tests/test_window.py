@@ -138,3 +138,34 @@ def test_missing_or_garbled_row_raises():
         window.choose_slope([("g 1.1 V", 1.1, 0.2)])
     with pytest.raises(ValueError, match="depends"):
         window.choose_slope([("g 1.8 V", 1.8, 0.2, 0.5)])
+
+
+def test_pump_loss_moves_heavy_and_oxide_only():
+    # loss 0.03 at VIN 1.1 V: the bottom offset is 0.033 above the top one, so the heavy margin
+    # falls by 0.033 and the oxide margin rises by 0.033; the light margin does not move.
+    row = [("m 1.1 V", 1.1, 0.2, 0.5)]
+    plain = dict((label, value) for value, label in window.margins(row, 0.1))
+    lossy = dict((label, value) for value, label in window.margins(row, 0.1, loss=0.03))
+    assert lossy["m 1.1 V light"] == pytest.approx(plain["m 1.1 V light"])
+    assert lossy["m 1.1 V heavy"] == pytest.approx(plain["m 1.1 V heavy"] - 0.033)
+    assert lossy["m 1.1 V oxide"] == pytest.approx(plain["m 1.1 V oxide"] + 0.033)
+
+
+def test_pump_loss_offsets_known_values():
+    top, bottom = window.offsets(1.1, 0.05, loss=0.031)
+    assert top == pytest.approx(-0.035)
+    assert bottom == pytest.approx(-0.035 + 0.0341)
+    top, bottom = window.offsets(1.8, 0.05, loss=0.031)
+    assert top == pytest.approx(0.0)
+    assert bottom == pytest.approx(0.0558)
+
+
+def test_pump_loss_binds_heavy_side():
+    # Heavy margin at 1.1 V: (1.1 - 0.2 - 0.85) - (-0.7 A + 1.1 loss) >= 0.025.
+    # loss 0 -> A >= -0.036: the light rule gives A = 0.105 as in test_known_answer's rows;
+    # a large loss 0.2 makes the heavy side bind: 0.05 + 0.7 A - 0.22 >= 0.025 -> A >= 0.279,
+    # which the light bound (A <= 0.107) forbids, so the rule falls back.
+    rows = [("t 1.1 V", 1.1, 0.2, 0.85), ("t 1.8 V", 1.8, 0.15, 0.6)]
+    assert window.choose_slope(rows, loss=0.0) == (0.105, True)
+    slope, met = window.choose_slope(rows, loss=0.2)
+    assert met is False
