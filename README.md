@@ -1,0 +1,97 @@
+# cueshift-ldo
+
+cueshift-ldo is an analog LDO hard macro for the digital core rails of a SKY130 chip. It holds
+0.8 V at 0.5 to 5 mA from VIN 1.1 to 1.8 V, 0 to 70 C. A switched-capacitor offset
+V_OS = A·(VIN − 1.8 V) sits between the error amplifier and the pfet_01v8_lvt pass gate and
+restores gate drive at low VIN. Every block is hand-written SPICE on sky130A transistors.
+
+```
+ VREF 0.8 V ─►(−)┐              VR = 1.8·A         VAIN = (A + k)·VIN
+ VFB ◄─ VOUT ─►(+)┤ ota ── VE ──► offset_pump (8 slices) ── VG ──► pass_pfet ──► VOUT
+                  │ C_c (OUT to CC = VOUT)      ▲      ▲                          │ 200 pF
+ CLK 40 MHz ─► phase_gen ─► PH1_0..7, PH2_0..7 ─┘      │                          │ + load
+ EN, HOLD ───┘               offset_ref ─► VR, VAIN ───┘
+```
+
+| block | what it is |
+|---|---|
+| ota | self-biased recycling folded cascode, NMOS input, low output clamp, Miller capacitor to VOUT with a bypassed nulling resistor |
+| offset_ref | VR from an nfet_01v8 threshold, VAIN from a res_high_po divider, start-up; A = 0.075, and the divider adds the pump's loss k = 0.031 (docs/design.md) |
+| offset_pump | eight interleaved slices of two 3 pF MIM buckets, bootstrapped deep n-well switches |
+| phase_gen | self-correcting Johnson counter, per-slice non-overlap, HOLD clock gate |
+| pass_pfet | pfet_01v8_lvt, L 0.35 um, W 1040 um in 208 fingers |
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet), from one whole
+`signoff run signoff/ldo.toml` on commit bbd7ac7: the worst value over the five locked corners and
+the VIN values each row names. Its verdict was SIGNOFF OPEN: every gating row below is met, the stretch row
+ripple_stretch is missed (stretch rows gate nothing), and the model's row is open because the
+model is not built (`signoff/pending`).
+
+| row | worst figure | where | limit | status |
+|---|---|---|---|---|
+| function_typical (VOUT error through the regulation sequence) | 4.98 mV | typical, 1.2 V | ≤ 24 mV | met |
+| accuracy | 10.4 mV | fast, 1.8 V | ≤ 24 mV | met |
+| accuracy_mismatch (30 samples) | 6.09 mV | slow, 0 C, 1.1 V, 5 mA | ≤ 24 mV | met |
+| load_regulation | 0.74 mV/mA | fast, 1.8 V | ≤ 2 mV/mA | met |
+| load_step_settling (to 5 mV) | 1.05 us | fs_cold, 1.1 V | ≤ 2 us | met |
+| ripple at 5 mA | 4.67 mV | fs_cold, 1.1 V | ≤ 5 mV | met |
+| pm_light (held pump) | 58.5° | sf_hot, 1.8 V | ≥ 45° | met |
+| pm_heavy (held pump) | 84.8° | sf_hot, 1.8 V | ≥ 45° | met |
+| startup | 3.48 us | slow, 0 C, 1.1 V, 5 mA | ≤ 5 us | met |
+| quiescent_current | 100 uA | typical, 1.2 V | ≤ 300 uA | met |
+| gate_drive_limit (with the 15 mA pulse) | 0.917 V | slow, 1.1 V | ≤ 1.8 V | met |
+| ota_startup | 0.32 us | slow, 1.1 V | ≤ 2 us | met |
+| reference_startup | 1.12 us | slow, 1.1 V | ≤ 2 us | met |
+| low_vin_stretch (VIN 1.0 V, 2 mA) | 2.71 mV | slow, 0 C | ≤ 24 mV | met (stretch) |
+| ripple_stretch | 4.67 mV | fs_cold, 1.1 V | ≤ 2 mV | missed (stretch, gates nothing) |
+| model_load_regulation (model against transistors) | none | | ≤ 25 % | open: the model is not built |
+
+Rows of the project's own configuration, on the same run:
+
+| row | worst figure | where | limit | status |
+|---|---|---|---|---|
+| pump_pwell_forward | 0.245 V | sf_hot, 1.8 V | ≤ 0.35 V | met |
+| pump_oxide | 1.719 V | slow, 1.8 V | ≤ 1.8 V | met |
+| phase_recovery (from an illegal state) | 5 clocks | all corners | ≤ 8 | met |
+| phase_gap | 2.36 ns | fast, 1.1 V | ≥ 2 ns | met |
+| phase_hold | 0 edges | all | 0 | met |
+| pm_held_slices | 4 | typical, 1.1 V | 4 | met |
+| ota_loaded_gain | 46.1 dB | slow | ≥ 46 dB | met |
+| accuracy_mismatch_high_vin (30 samples) | 13.4 mV | fast, 70 C, 1.8 V, 0.5 mA | ≤ 24 mV | met |
+| short_gate_drive (VOUT held near 0 V) | 1.639 V | slow, 1.8 V | ≤ 1.8 V | met |
+| enable_overshoot | 11.3 mV | fast, 1.8 V | ≤ 24 mV | met |
+
+Both planted faults (`tests/faults/`) were caught on the same run.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the build machine. `signoff run
+signoff/ldo.toml` runs every bench at the five locked corners and holds each figure to the
+specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. Rows not met
+yet are listed in `signoff/pending`, with their best figure and reason.
+
+## Use
+
+The regulation bench at typical, with its figures printed:
+
+    make sim
+
+The tests as CI runs them (tools, own tests, then `signoff run` on every configuration):
+
+    .ci/run
+
+The own tests alone are `make test`. `make window` prints the pass-device window at the five
+corners and the chosen A.
+
+## Layout of the repository
+
+| path | content |
+|---|---|
+| ip/ | one block a file, and the top `ldo` |
+| benches/ | ngspice decks, one a bench |
+| scripts/ | the loop-gain Fourier step and the window table |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | own tests, planted faults |
+| docs/ | design notes, review table, failures, CI time |

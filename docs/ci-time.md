@@ -1,0 +1,47 @@
+# CI time
+
+We measured the regulator's cost before budgeting the sign-off run. The steady bench at the slow
+corner (VIN 1.1 V, 0 C, 5 mA, 4.5 us simulated) took 90 CPU-s on commit 39e8bf0, about 20 CPU-s
+per simulated us, with one ngspice thread. The regulation bench took 298 CPU-s for 10.5 us at
+typical and 253 CPU-s at fast, VIN 1.8 V (24 to 28 CPU-s/us). The pm bench costs less per us
+(199 CPU-s for 12 us) because the clock is gated while the pump is held.
+
+Two changes made this possible. The kit's deep n-well diode models stalled the solver once a
+p-well came within 0.1 V of VIN (a pump run at VIN 1.8 V did not finish in ten minutes, and the
+regulation bench at typical passed signoff's 30-minute limit); the well junctions are now their
+capacitance. The phase generator went from 586 to 300 transistors.
+
+## Budget
+
+Each row of the locked limits and of the project's configuration runs at every corner it names;
+rows that share a bench, corner and parameters share the run.
+
+Measured on the whole `signoff run signoff/ldo.toml` on commit bbd7ac7: 8 runs at a time on 8
+cores, one ngspice thread a run. A run's seconds are from its run folder's command file to its
+last log line, so they are wall seconds of a single-threaded run on a loaded machine; the
+regulation runs took 34 s per simulated us, 20 to 40% above the unloaded figures above.
+
+| bench | rows | runs | simulated us a run | run minutes, sum |
+|---|---|---|---|---|
+| regulation | function_typical, accuracy, load_regulation, load_step_settling, ripple, gate_drive_limit, enable_overshoot, ripple_stretch | 11 | 11.5 | 71.5 |
+| steady | accuracy_mismatch (30 samples), accuracy_mismatch_high_vin (30 samples), low_vin_stretch | 61 | 4.5 | 145.2 |
+| pm | pm_light, pm_heavy, pm_held_slices | 10 | 13 | 40.8 |
+| startup | startup | 2 | 6.6 | 5.1 |
+| iq | quiescent_current | 1 | 5.6 | 2.6 |
+| overload | short_gate_drive | 5 | 4 | 11.2 |
+| ota_gain | ota_loaded_gain | 5 | DC sweeps | 8.8 |
+| ota_startup | ota_startup | 10 | 12 (OTA alone) | 0.2 |
+| ref_startup | reference_startup | 10 | 12 (reference alone) | 0.2 |
+| pump | pump_pwell_forward, pump_oxide | 10 | 4 (pump alone) | 3.1 |
+| phase_gen | phase_gap, phase_hold | 10 | 1.1 (phase generator alone) | 8.2 |
+| phase_gen_illegal | phase_recovery | 5 | 0.42 | 1.6 |
+| fault johnson_plain | phase_recovery | 5 | 0.42 | 0.6 wall |
+| fault ota_startup_open | ota_startup | 10 | 12 | 0.1 wall |
+| all | | 155 | | 298.5, 38.3 min wall |
+
+With the own tests (5 s) and the package installs, CI takes about 40 minutes: 10 minutes over the
+30-minute aim and well inside the 120-minute limit. The excess is the mismatch populations: the 60
+steady runs are half of the CPU time. The locked accuracy_mismatch row asks for 30 samples, and
+the project's own accuracy_mismatch_high_vin row takes 30 more at fast, VIN 1.8 V, 0.5 mA, where
+the pump's switched load asks most of the OTA. A shorter steady deck would cut it: the final-value
+window starts at 3.7 us because start-up at slow and 5 mA takes 3.5 us.

@@ -1,0 +1,130 @@
+# cueshift-ldo design notes
+
+cueshift-ldo regulates 0.8 V for a SKY130 digital core rail at 0.5 to 5 mA from VIN 1.1 to 1.8 V,
+0 to 70 C. The error amplifier (`ota`) drives VE. The offset pump (`offset_pump`) carries VE to the
+pass gate VG through series buckets that hold −VR and +A·VIN, so VG = VE + A·VIN − VR and the
+offset V_OS = A·(VIN − 1.8 V) when VR = 1.8·A. The offset reference (`offset_ref`) makes VR from
+an nfet_01v8 threshold and VAIN = A·VIN from a poly divider. The phase generator (`phase_gen`)
+turns the 40 MHz clock into eight sample/transfer phase pairs. The pass device (`pass_pfet`) is a
+pfet_01v8_lvt at L = 0.35 um. The technique follows "A Smart-Offset Analog LDO with 0.3V Minimum
+Input Voltage and 99.1% Current Efficiency" (section III).
+
+## Blocks and ports
+
+| block | ports | file |
+|---|---|---|
+| ota | VIN VSS EN INP INN OUT CC | ip/ota.spice |
+| offset_ref | VIN VSS EN VR VAIN | ip/offset_ref.spice |
+| offset_pump | VIN VSS EN VE VG VR VAIN PH1_0..7 PH2_0..7 | ip/offset_pump.spice |
+| phase_gen | VIN VSS CLK EN HOLD PH1_0..7 PH2_0..7 | ip/phase_gen.spice |
+| pass_pfet | VIN G VOUT | ip/pass_pfet.spice |
+| ldo (top) | VIN VSS VREF VFB VOUT EN CLK HOLD | ip/ldo.spice |
+
+The OTA's non-inverting input is VFB, so a rising VOUT lifts VE and VG and turns the pass device
+down. CC is tied to VOUT inside `ldo`, so the Miller capacitor spans pump and pass device.
+
+## Offset pump
+
+Each of the eight slices has two 3 pF cap_mim_m3_1 buckets. While sampling (PH1), C holds VR
+and B holds VAIN, both against a shared bottom node M at VSS. In transfer (PH2) two bootstrapped
+switches connect C's top to VE and B's top to VG, so the chain VE, C, M, B, VG gives
+VG = VE − VR + VAIN.
+
+We share the bottom node M between the two buckets. The plan had a third transfer switch
+between the two bottom plates; with one node the path needs one switch fewer per slice and M
+never needs a p-well of its own. M is grounded by its own sample switch.
+
+The transfer switches are nfet_01v8 in deep n-well. Each switch's p-well and its bootstrap
+reference sit on the bucket side, which is the lower node while the slice samples (VR, VAIN),
+so no junction forward-biases when VE or VG is high. The bootstrap capacitor (72 fF MIM) is
+charged to VIN while the slice samples and is placed between the bucket node and the gate in
+transfer, so the gate rides about 0.85·VIN above the channel and every oxide stays within VIN.
+
+Four slices are in transfer at any time, one leaves and one enters every 25 ns. Each entering
+slice recharges its parasitics from VE, which loads the OTA as a switched conductance g_sc
+(4.9 to 7.1 uS, pump bench).
+
+### The pump's loss
+
+Some of an entering slice's parasitics are charged from VG: M's node (half of it), B's top node
+and the bootstrap nodes of the VG switch. VG carries only capacitance, so in steady state the
+charge comes out of B, and the pump delivers less offset than VAIN − VR by about
+
+    δ ≈ [C_M·(VE − VR) + 2·(C_BT·(VG − VAIN) + Q_boot)] / C_B
+
+which grows with VE. On the pump bench (ideal VR and VAIN through 2 kohm, a 5 pF gate) it was
+71 mV at VIN 1.8 V with VE at 1.7 V, and 13 mV the other way with VE at 0.2 V. Two changes
+act on it:
+
+- B's bottom plate lies over a metal shield tied to CT. The plate's 30 fF then sits across C,
+  whose voltage is VR in both phases, so it no longer takes charge at every entry (17 mV of
+  the 71). The drawn core must keep that shield under every B bucket.
+- The remaining loss with VE at the top of its range is 0.031·VIN within 5 mV at every corner
+  (pump bench on this revision), and about zero at the bottom. The reference's divider ratio
+  is A + 0.031, so the delivered offset follows V_OS = A·(VIN − 1.8 V) where the light-load
+  bound binds (VE high), and lies up to 0.031·VIN above it with VE low, where the heavy-load
+  bound has 0.19 V to spare.
+
+The buckets return the charge they lost to the reference when they sample again, up to about
+10 uA at VIN 1.8 V. The reference's output resistors are 1.8 kohm so that this moves VR by
+about 10 mV rather than 30 mV.
+
+## Choice of A
+
+`make window` runs `benches/window.sp` at the five corners and VIN 1.1 and 1.8 V. It prints the
+pass device's Vsg at 0.5 and 5 mA, VR, VAIN and the window for V_OS:
+
+    ΔV_top − Vsg_l  ≤  V_OS,top                                ΔV_top = 0.1 V
+    V_OS,bottom  ≤  VIN − VE_min − Vsg_h                        VE_min = 0.2 V
+    VIN − 0.1 V − V_OS,bottom ≤ 1.8 V                           (oxide, VE on its low clamp)
+
+with V_OS,top = A·(VIN − 1.8 V) and V_OS,bottom = V_OS,top + 0.031·VIN (the pump's loss above).
+ΔV_top is the OTA's top headroom (its output stage is linear to VIN − 0.1 V), and VE_min its
+linear floor above the 0.1 V clamp. A is the largest slope, in steps of 0.005, for which every
+margin that depends on A (the rows at VIN 1.1 V) is at least 25 mV, the 4σ spread of V_OS from
+mismatch estimated for the reference. The rows at VIN 1.8 V do not depend on A, since V_OS,top
+is zero there; they are printed with their margins.
+
+The table is from `make window` (scripts/window.py on signoff/ldo.toml, schematic) on the
+circuit of commit bbd7ac7: the 1040 um pass device and the reference at A = 0.075. The vos column is the
+reference's VAIN − VR, before the pump's loss.
+
+| corner | VIN | Vsg 0.5 mA | Vsg 5 mA | VR | VAIN | vos | lower | upper |
+|---|---|---|---|---|---|---|---|---|
+| typical | 1.1 | 0.360 | 0.596 | 0.134 | 0.116 | −0.018 | −0.260 | 0.304 |
+| typical | 1.8 | 0.309 | 0.530 | 0.135 | 0.193 | 0.057 | −0.209 | 1.070 |
+| slow | 1.1 | 0.513 | 0.728 | 0.141 | 0.116 | −0.024 | −0.413 | 0.172 |
+| slow | 1.8 | 0.464 | 0.667 | 0.142 | 0.193 | 0.051 | −0.364 | 0.933 |
+| fast | 1.1 | 0.179 | 0.446 | 0.123 | 0.116 | −0.008 | −0.079 | 0.454 |
+| fast | 1.8 | 0.125 | 0.371 | 0.125 | 0.192 | 0.067 | −0.025 | 1.229 |
+| fs_cold | 1.1 | 0.259 | 0.499 | 0.144 | 0.118 | −0.025 | −0.159 | 0.401 |
+| fs_cold | 1.8 | 0.208 | 0.431 | 0.145 | 0.195 | 0.050 | −0.108 | 1.169 |
+| sf_hot | 1.1 | 0.429 | 0.671 | 0.123 | 0.114 | −0.010 | −0.329 | 0.229 |
+| sf_hot | 1.8 | 0.377 | 0.604 | 0.125 | 0.190 | 0.066 | −0.277 | 0.996 |
+
+The rule gives A = 0.075, so VR = 0.135 V and the divider's ratio is 0.106. The binding case is
+turning the pass device down at light load: at fast (ff, 70 C) the 1040 um lvt device carries
+0.5 mA at Vsg 0.179 V at VIN 1.1 V, with 27 mV of margin at A = 0.075, and 0.125 V at VIN 1.8 V,
+where the margin is 25 mV whatever A is. At slow, 1.1 V, 5 mA the device needs 0.728 V, which
+leaves 0.19 V on the heavy side.
+
+The plan's A of 0.17 to 0.2 came from e-test thresholds. In this kit the lvt device is strong
+enough that a plain LDO holds 1.1 V at slow, and the offset's gain shows at lower VIN or with a
+smaller pass device. Sizing W and A together is open and listed in signoff/pending.
+
+The oxide bound holds with room: at VIN 1.8 V the largest Vsg with VE on its clamp is
+1.8 − 0.1 − V_OS,bottom, and V_OS,bottom is about +0.05 V there.
+
+## Deviations from the plan
+
+| item | plan | here | reason |
+|---|---|---|---|
+| bucket bottom plates | third transfer switch between C and B | shared bottom node M | one switch fewer per slice, no extra p-well |
+| OTA C_c | ≈ 30 pF | 100 pF (34 MIM of 38 um) in series with 300 ohm, which 30 pF bypasses above 18 MHz | gm of 1.0 to 1.6 mS cuts the switched-load error g_sc·(VE − VR)/gm; 100 pF keeps the enable ramp within the start-up row; the resistor's zero holds the held-loop margin at VIN 1.8 V, and the bypass keeps VE held against the pump's entry kicks |
+| OTA topology | folded cascode | recycling folded cascode with a mirror output stage | 1.45× the transconductance for the same current, output to VIN − 0.1 V |
+| OTA high clamp | VIN − 0.1 V | none | a clamp that holds the overload leaks enough at VIN − 0.1 V to cost the gain there; the pump carries VE to VG below VIN |
+| A | 0.17 to 0.2 | 0.075 (VR 0.135 V), divider ratio 0.106 | window rule above; the divider carries the pump's loss of 0.031·VIN |
+| pass W | ≈ 1200 um | 1040 um in 208 fingers | the light-load turn-down at fast binds (window above), and a smaller device lifts Vsg there |
+| bucket B | MIM over substrate | MIM over a shield tied to C's top | its bottom plate then sits across C and takes no charge from VG at each entry |
+| reference outputs | not given | 1.8 kohm from each buffer to its decoupling array | the buckets return up to 10 uA; 5 kohm moved VR 30 mV |
+| phase generator | eight non-overlap slices | one break-before-make pair per counter bit, shared by slices k and k + 4 | X_(k+4) = ¬X_k; half the transistors |
