@@ -2,9 +2,10 @@
 
 cueshift-ldo regulates 0.8 V for a SKY130 digital core rail at 0.5 to 5 mA from VIN 1.1 to 1.8 V,
 0 to 70 C. The error amplifier (`ota`) drives VE. The offset pump (`offset_pump`) carries VE to the
-pass gate VG through series buckets that hold −VR and +A·VIN, so VG = VE + A·VIN − VR and the
-offset V_OS = A·(VIN − 1.8 V) when VR = 1.8·A. The offset reference (`offset_ref`) makes VR from
-an nfet_01v8 threshold and VAIN = A·VIN from a poly divider. The phase generator (`phase_gen`)
+pass gate VG through series buckets that hold −VR and +VAIN, so VG = VE + VAIN − VR less the
+pump's loss. With VR = 1.8·A and VAIN = (A + 0.031)·VIN the delivered offset is
+V_OS = A·(VIN − 1.8 V) with VE at the top of its range (see the pump's loss below). The offset
+reference (`offset_ref`) makes VR from an nfet_01v8 threshold and VAIN from a poly divider. The phase generator (`phase_gen`)
 turns the 40 MHz clock into eight sample/transfer phase pairs. The pass device (`pass_pfet`) is a
 pfet_01v8_lvt at L = 0.35 um. The technique follows "A Smart-Offset Analog LDO with 0.3V Minimum
 Input Voltage and 99.1% Current Efficiency" (section III).
@@ -42,7 +43,7 @@ transfer, so the gate rides about 0.85·VIN above the channel and every oxide st
 
 Four slices are in transfer at any time, one leaves and one enters every 25 ns. Each entering
 slice recharges its parasitics from VE, which loads the OTA as a switched conductance g_sc
-(4.9 to 7.1 uS, pump bench).
+(4.9 to 6.3 uS, pump bench).
 
 ### The pump's loss
 
