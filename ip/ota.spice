@@ -79,48 +79,15 @@ XMPULL OUT EN VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 ad=0.58 as=0.58 pd=
 * 34 x 38 um x 38 um, ~100 pF: gm/(2 pi Cc) ~ 1.8 MHz at typical, which the held loop carries with
 * the nulling resistor below; a larger C_c slows the VOUT ramp at enable (C_c times the output current)
 * top plate on OUT, bottom plate on CCI, which the nulling resistor ties to CC
-XCC0 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC1 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC2 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC3 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC4 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC5 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC6 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC7 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC8 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC9 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC10 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC11 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC12 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC13 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC14 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC15 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC16 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC17 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC18 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC19 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC20 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC21 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC22 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC23 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC24 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC25 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC26 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC27 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC28 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC29 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC30 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC31 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC32 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCC33 OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-
-* WIRE LOADS
+XCC OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38 m=34 mf=34 $ 34 unit cells of 38 um in one array; mf scales the kit's mismatch to the array
 * Nulling resistor: puts the zero of C_c at 1/(2 pi C_c (RZ - 1/gm_pass)), about 7 MHz, and lifts
 * the held loop's light-load margin at VIN 1.8 V, sf_hot, from 42 to 59 deg (pm bench). CZ shorts
 * RZ above 1/(2 pi RZ CZ), about 18 MHz, so that C_c still holds VE against the pump's 40 MHz
 * entry kicks: ripple 3.6 mV there, against 6.9 mV with RZ alone and 3.1 mV with neither.
 XRZ CCI CC VSS sky130_fd_pr__res_high_po w=5.7 l=4 $ 300 ohm at typical, 262 at fast, 335 at slow
 XCZ CCI CC sky130_fd_pr__cap_mim_m3_1 w=122 l=122 $ 30 pF
+
+* WIRE LOADS
 Cw_cc CCI VSS 1.5p $ wire load est.: C_c bottom plates and strap
 Cw_cz CC VSS 0.6p $ wire load est.: CZ bottom plate, 2%
 Cw_out OUT VSS 150f $ wire load est.: top plate strap and route to the pump
