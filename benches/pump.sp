@@ -44,7 +44,12 @@ Vvr vr_s 0 0.135
 Rvr vr_s vr 2k
 Vva va_s 0 {0.106*vdd}
 Rva va_s vain 2k
-Xcg vg 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* NEXT STAGE: the pass device, VOUT held at 0.8 V, on its own supply so its current does not
+* move the pump's VIN
+Vinp vinp_s 0 {vdd}
+Rinp vinp_s vinp 0.1
+Vop voutp 0 0.8
+Xpass vinp vg voutp pass_pfet
 Xp vin 0 en ve vg vr vain ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7
 + ph2_0 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 ph2_7 offset_pump
 .tran 1n 4u
