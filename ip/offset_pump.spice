@@ -41,7 +41,7 @@ Cw_y Y VSS 2f $ wire load est.
 .subckt pump_slice VIN VSS VE VG VR VAIN PH1 PH2
 * buckets
 * Bottom plates (c1) go on CT, which VE drives, and on M, so that VG's own node carries no plate.
-XCC M CT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3 pF, alpha ~0.5 with 4 slices against the pass gate
+XCC M CT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3 pF: 4 slices in series-pairs give 6 pF against the 1 pF pass gate, alpha ~0.85
 Cw_cbp CT VSS 30f $ C bottom plate on CT, est. 2% of C with its perimeter
 XCB BT M sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3 pF
 * B's bottom plate lies over a metal shield tied to CT: the plate's 30 fF then sits across C, which

@@ -50,7 +50,7 @@ XRBOT TA VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50.05 $ ratio 0.106 = A + th
 XMPD2 D2 P VIN VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.15 uA into the tap
 XMPS NS P VIN VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twin of MPD2
 XMNS NS NS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W 4: weak inversion
-XMSK TA NS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes MPD2's current back out; near saturation at TA 55 mV
+XMSK TA NS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes MPD2's current back out; TA sits at 0.12 to 0.19 V, above the 55 mV it was sized for
 XMD2 D2 D2 TA VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/8 of M32
 XMPC2 XA P VIN VIN sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=8 ad=9.28 as=9.28 pd=36.64 ps=44.64
 XM32 XA D2 OA VSS sky130_fd_pr__nfet_01v8_lvt W=25.6 L=2 nf=8 ad=7.424 as=7.424 pd=29.31 ps=37.31 $ 6.4x MD2 at 8x current: cancels its DIBL offset
