@@ -24,17 +24,17 @@ restores gate drive at low VIN. Every block is hand-written SPICE on sky130A tra
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), from one whole
-`signoff run signoff/ldo.toml` on commit bbd7ac7: the worst value over the five locked corners and
+`signoff run signoff/ldo.toml` in the clean-clone CI run on commit 47e83ad: the worst value over the five locked corners and
 the VIN values each row names. Its verdict was SIGNOFF OPEN: every gating row below is met, the stretch row
 ripple_stretch is missed (stretch rows gate nothing), and the model's row is open because the
 model is not built (`signoff/pending`).
 
 | row | worst figure | where | limit | status |
 |---|---|---|---|---|
-| function_typical (VOUT error through the regulation sequence) | 4.98 mV | typical, 1.2 V | ≤ 24 mV | met |
-| accuracy | 10.4 mV | fast, 1.8 V | ≤ 24 mV | met |
-| accuracy_mismatch (30 samples) | 6.09 mV | slow, 0 C, 1.1 V, 5 mA | ≤ 24 mV | met |
-| load_regulation | 0.74 mV/mA | fast, 1.8 V | ≤ 2 mV/mA | met |
+| function_typical (VOUT error through the regulation sequence) | 4.97 mV | typical, 1.2 V | ≤ 24 mV | met |
+| accuracy | 10.3 mV | fs_cold, 1.8 V | ≤ 24 mV | met |
+| accuracy_mismatch (30 samples) | 6.04 mV | slow, 0 C, 1.1 V, 5 mA | ≤ 24 mV | met |
+| load_regulation | 0.75 mV/mA | fast, 1.8 V | ≤ 2 mV/mA | met |
 | load_step_settling (to 5 mV) | 1.05 us | fs_cold, 1.1 V | ≤ 2 us | met |
 | ripple at 5 mA | 4.67 mV | fs_cold, 1.1 V | ≤ 5 mV | met |
 | pm_light (held pump) | 58.5° | sf_hot, 1.8 V | ≥ 45° | met |
@@ -52,14 +52,14 @@ Rows of the project's own configuration, on the same run:
 
 | row | worst figure | where | limit | status |
 |---|---|---|---|---|
-| pump_pwell_forward | 0.245 V | sf_hot, 1.8 V | ≤ 0.35 V | met |
-| pump_oxide | 1.719 V | slow, 1.8 V | ≤ 1.8 V | met |
+| pump_pwell_forward | 0.233 V | fast, 1.8 V | ≤ 0.35 V | met |
+| pump_oxide | 1.707 V | slow, 1.8 V | ≤ 1.8 V | met |
 | phase_recovery (from an illegal state) | 5 clocks | all corners | ≤ 8 | met |
 | phase_gap | 2.36 ns | fast, 1.1 V | ≥ 2 ns | met |
 | phase_hold | 0 edges | all | 0 | met |
 | pm_held_slices | 4 | typical, 1.1 V | 4 | met |
 | ota_loaded_gain | 46.1 dB | slow | ≥ 46 dB | met |
-| accuracy_mismatch_high_vin (30 samples) | 13.4 mV | fast, 70 C, 1.8 V, 0.5 mA | ≤ 24 mV | met |
+| accuracy_mismatch_high_vin (30 samples) | 13.6 mV | fast, 70 C, 1.8 V, 0.5 mA | ≤ 24 mV | met |
 | short_gate_drive (VOUT held near 0 V) | 1.639 V | slow, 1.8 V | ≤ 1.8 V | met |
 | enable_overshoot | 11.3 mV | fast, 1.8 V | ≤ 24 mV | met |
 

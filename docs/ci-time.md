@@ -42,8 +42,10 @@ regulation runs took 34 s per simulated us, 20 to 40% above the unloaded figures
 The clean-clone `.ci/run` on commit f09df00 (empty HOME) took about 32 minutes on an otherwise idle
 machine: signoff's spec check 1858 s, the faults 33 s, the own tests 2 s; its figures equal the
 bbd7ac7 run's to the last digit (fixed seeds). The bbd7ac7 run, from which the table is taken,
-took 38 minutes; the difference was not looked into. CI is thus about 2 minutes over the 30-minute aim and well inside
-the 120-minute limit. The excess is the mismatch populations: the 60
+took 38 minutes; the difference was not looked into. The clean-clone run on commit 47e83ad (the Miller capacitor as one array instance, the pump
+bench loaded by the pass device) took 2173 s in signoff's spec check and 38 s in the faults,
+about 37 minutes in all. CI is thus 2 to 7 minutes over the 30-minute aim and well inside the
+120-minute limit. The excess is the mismatch populations: the 60
 steady runs are half of the CPU time. The locked accuracy_mismatch row asks for 30 samples, and
 the project's own accuracy_mismatch_high_vin row takes 30 more at fast, VIN 1.8 V, 0.5 mA, where
 the pump's switched load asks most of the OTA. A shorter steady deck would cut it: the final-value

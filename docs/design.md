@@ -43,7 +43,7 @@ transfer, so the gate rides about 0.85·VIN above the channel and every oxide st
 
 Four slices are in transfer at any time, one leaves and one enters every 25 ns. Each entering
 slice recharges its parasitics from VE, which loads the OTA as a switched conductance g_sc
-(4.9 to 6.3 uS, pump bench).
+(4.9 to 6.3 uS, pump bench on commit 47e83ad, schematic).
 
 ### The pump's loss
 
@@ -53,22 +53,25 @@ charge comes out of B, and the pump delivers less offset than VAIN − VR by abo
 
     δ ≈ [C_M·(VE − VR) + 2·(C_BT·(VG − VAIN) + Q_boot)] / C_B
 
-which grows with VE. On the pump bench (ideal VR and VAIN through 2 kohm, a 5 pF gate) it was
-71 mV at VIN 1.8 V with VE at 1.7 V, and 13 mV the other way with VE at 0.2 V. Two changes
-act on it:
+which grows with VE. On the pump bench of commit 696b72d at fast (schematic; ideal VR and VAIN
+through 2 kohm, a 5 pF stand-in for the gate) it was 71 mV at VIN 1.8 V with VE at 1.7 V, and
+13 mV the other way with VE at 0.2 V. Two changes act on it:
 
 - B's bottom plate lies over a metal shield tied to CT. The plate's 30 fF then sits across C,
   whose voltage is VR in both phases, so it no longer takes charge at every entry (17 mV of
-  the 71). The drawn core must keep that shield under every B bucket.
-- The remaining loss with VE at the top of its range is 0.031·VIN within 5 mV at every corner
-  (pump bench on this revision), and about zero at the bottom. The reference's divider ratio
+  the 71, the same bench with the shield in a working copy). The drawn core must keep that shield under every B bucket.
+- The remaining loss with VE at the top of its range is 0.031·VIN within 5 mV at every corner,
+  and about zero at the bottom (pump bench on commit 47e83ad, schematic, VG loaded by the pass
+  device: V_OS at VE = VIN − 0.1 V is −4 to +3 mV at VIN 1.8 V, −54 to −50 mV at 1.1 V, where the
+  law gives 0 and −52.5 mV). The reference's divider ratio
   is A + 0.031, so the delivered offset follows V_OS = A·(VIN − 1.8 V) where the light-load
   bound binds (VE high), and lies up to 0.031·VIN above it with VE low, where the heavy-load
   bound has 0.19 V to spare.
 
 The buckets return the charge they lost to the reference when they sample again, up to about
 10 uA at VIN 1.8 V. The reference's output resistors are 1.8 kohm so that this moves VR by
-about 10 mV rather than 30 mV.
+about 10 mV rather than 30 mV (diagnostic runs of the whole regulator at fast, 1.8 V, 0.5 mA,
+schematic, from a bench kept in a working copy and not committed).
 
 ## Choice of A
 

@@ -1,6 +1,9 @@
 # Design failures
 
 Each entry is a failure met while designing, with its cause and the fix.
+Unless an entry names its run, its figures come from single-bench runs (`signoff sim` of the
+bench named, or of the block's own bench) on the schematic of a working copy at the time; those
+runs were not kept.
 
 ## Offset pump
 
@@ -38,6 +41,13 @@ Each entry is a failure met while designing, with its cause and the fix.
   reference's output resistors are 1.8 kohm; the remaining loss, 0.031·VIN with VE at the top, is
   added to the divider's ratio, so the delivered V_OS follows A·(VIN − 1.8 V) within 5 mV at
   VE = VIN − 0.1 V at every corner (pump bench). The fast 1.8 V rows are in the results table.
+
+- Symptom: the pump bench loaded VG with 5 pF of MIM, while the pass gate it stands for is about
+  1.05 pF (window bench, cgate_pf).
+  Cause: a stand-in from the first cut, never matched to the pass device.
+  Fix: the bench loads VG with the pass device itself, VOUT held at 0.8 V. On commit 47e83ad the
+  worst p-well forward bias went from 0.245 to 0.233 V and the worst oxide from 1.719 to
+  1.707 V; the delivered V_OS at the top moved by less than 2 mV.
 
 ## Error amplifier
 
