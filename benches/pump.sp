@@ -33,8 +33,9 @@ Vph2_7 ph2s_7 0 PULSE(0 {vdd} 176.5n 0.5n 0.5n 96.5n 200n)
 Rph2_7 ph2s_7 ph2_7 200
 Vph1_7 ph1s_7 0 PULSE({vdd} 0 175n 0.5n 0.5n 100n 200n)
 Rph1_7 ph1s_7 ph1_7 200
+* VIN stiff: the pass device draws its current from the same pin
 Vin vin_s 0 {vdd}
-Rin vin_s vin 1
+Rin vin_s vin 0.1
 Ven en_s 0 {vdd}
 Ren en_s en 1k
 Vve ve_s 0 PWL(0 0.2 2u 0.2 2.01u {vdd-0.1} 4u {vdd-0.1})
@@ -44,14 +45,11 @@ Vvr vr_s 0 0.135
 Rvr vr_s vr 2k
 Vva va_s 0 {0.106*vdd}
 Rva va_s vain 2k
-* NEXT STAGE: the pass device, VOUT held at 0.8 V, on its own supply so its current does not
-* move the pump's VIN
-Vinp vinp_s 0 {vdd}
-Rinp vinp_s vinp 0.1
-Vop voutp 0 0.8
-Xpass vinp vg voutp pass_pfet
-Xp vin 0 en ve vg vr vain ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7
-+ ph2_0 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 ph2_7 offset_pump
+* NEXT STAGE: the pass device inside the core, VOUT held at 0.8 V
+Vop vop_s 0 0.8
+Rop vop_s vout 0.1
+Xp vin 0 en ve vg vr vain vout ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7
++ ph2_0 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 ph2_7 ldo_core
 .tran 1n 4u
 .control
 run

@@ -6,7 +6,16 @@ VIN vin 0 {vdd}
 VSG vin gs 0
 RG gs g 100
 VO vout 0 0.8
-XP vin g vout pass_pfet
+* the pump idle: phases low, EN high, so the pass device and the off switches load g
+VEN2 en2_s 0 {vdd}
+REN2 en2_s en2 1k
+XP vin 0 en2 ve g vr2 vain2 vout 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ldo_core
+VVE ve_s 0 {vdd/2}
+RVE ve_s ve 1k
+VVR vr2_s 0 0.135
+RVR vr2_s vr2 2k
+VVA va2_s 0 {0.106*vdd}
+RVA va2_s vain2 2k
 
 * OFFSET REFERENCE, ENABLED
 * 6 pF on each output stands in for the sampled buckets
@@ -28,7 +37,7 @@ set vsg_heavy = "$&vsg_heavy_v"
 * saturation margin at 5 mA: Vsd - (Vsg - |Vt|)
 alter VSG dc = $vsg_heavy
 op
-let vth_heavy_v = abs(@m.xp.xm1.msky130_fd_pr__pfet_01v8_lvt[vth])
+let vth_heavy_v = abs(@m.xp.xmp.msky130_fd_pr__pfet_01v8_lvt[vth])
 let sat_margin_v = v(vin) - 0.8 - ($vsg_heavy - vth_heavy_v)
 echo "vth_heavy_v = $&vth_heavy_v"
 echo "sat_margin_v = $&sat_margin_v"

@@ -10,12 +10,9 @@ XREF VIN VSS EN VR VAIN offset_ref
 XPG VIN VSS CLK EN HOLD PH1_0 PH1_1 PH1_2 PH1_3 PH1_4 PH1_5 PH1_6 PH1_7
 + PH2_0 PH2_1 PH2_2 PH2_3 PH2_4 PH2_5 PH2_6 PH2_7 phase_gen
 
-* OFFSET PUMP
-XPUMP VIN VSS EN VE VG VR VAIN PH1_0 PH1_1 PH1_2 PH1_3 PH1_4 PH1_5 PH1_6 PH1_7
-+ PH2_0 PH2_1 PH2_2 PH2_3 PH2_4 PH2_5 PH2_6 PH2_7 offset_pump
-
-* PASS DEVICE
-XPASS VIN VG VOUT pass_pfet
+* OFFSET PUMP AND PASS DEVICE, DRAWN AS ONE CELL
+XCORE VIN VSS EN VE VG VR VAIN VOUT PH1_0 PH1_1 PH1_2 PH1_3 PH1_4 PH1_5 PH1_6 PH1_7
++ PH2_0 PH2_1 PH2_2 PH2_3 PH2_4 PH2_5 PH2_6 PH2_7 ldo_core
 
 * WIRE LOADS
 Cw_ve VE VSS 30f $ wire load est., OTA to pump, 150 um

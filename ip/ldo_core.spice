@@ -4,16 +4,12 @@
 * VG is high. In transfer the gate rides about 0.85*VIN above S, so every oxide stays within VIN.
 .subckt pump_bsw VIN VSS ON ONB S D
 * main switch, deep n-well
+* The p-well and deep n-well junctions come from the drawn pocket after extraction; the
+* switch's own drain junction (ad, pd) models the p-well to channel diode that could forward-bias.
 XMS D G S S sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ~400 ohm at Vgs 1 V, 4 slices in parallel
-* The kit's pw2dn and ps2dn diode models stall the transient solver once the p-well sits within
-* 0.1 V of VIN, so the well junctions are their reverse-bias capacitance. The switch's own
-* drain junction (ad, pd) still models the p-well to channel diode that could forward-bias.
-Cdpw S VIN 4f $ 3x3 um p-well in the deep n-well at VIN, ~0.4 fF/um2 reverse biased
-Cdnw VIN VSS 4f $ 6x6 um deep n-well to substrate
 
 * bootstrap capacitor
 XCB T BT sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF: Vgs ~0.85 VIN, leaving room for the entry kick on the bucket side
-Cw_bt BT VSS 3f $ wire load est. with bottom plate
 
 * off phase: cap to VIN, gate and bottom plate to VSS
 XMB0 BT ONB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -27,11 +23,6 @@ XMBS BT G S VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 p
 XMTG G Y T T sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMY Y G BT VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeps the top switch on as BT rises
 XMY2 Y ON BT VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ start kick while BT is low
-
-* parasitics
-Cw_t T VSS 8f $ n-well of XMPT/XMTG and wire load est.
-Cw_g G VSS 3f $ wire load est.
-Cw_y Y VSS 2f $ wire load est.
 .ends pump_bsw
 
 * ONE SLICE
@@ -40,15 +31,17 @@ Cw_y Y VSS 2f $ wire load est.
 * replaces a third transfer switch between the two bottom plates.
 .subckt pump_slice VIN VSS VE VG VR VAIN PH1 PH2
 * buckets
+* Each 3 pF bucket is two 27.2 um units (the MIM generator stops at 30 um), 3.001 pF against
+* 2.994 pF for one 38.5 um plate at typical. The units are drawn point-symmetric about the
+* array's centre, so every bucket shares one centroid.
 * Bottom plates (c1) go on CT, which VE drives, and on M, so that VG's own node carries no plate.
-XCC M CT sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3 pF: 4 slices in series-pairs give 6 pF against the 1 pF pass gate, alpha ~0.85
-Cw_cbp CT VSS 30f $ C bottom plate on CT, est. 2% of C with its perimeter
-XCB BT M sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3 pF
-* B's bottom plate lies over a metal shield tied to CT: the plate's 30 fF then sits across C, which
-* holds VR whatever VE is, instead of being charged from VE and VG at every entry (17 mV of V_OS at
-* VIN 1.8 V, VE 1.7 V, from the pump bench). The shield's own capacitance loads CT, which VE drives.
-Cw_bbp M CT 30f $ B bottom plate to its shield, est. 2% of B
-Cw_bsh CT VSS 30f $ shield to substrate, est.
+XCC0 M CT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ C, half of 3 pF: 4 slices in series-pairs give 6 pF against the 1 pF pass gate, alpha ~0.85
+XCC1 M CT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ C, other half
+* B's bottom plate lies over a metal2 shield tied to CT: the plate's capacitance then sits across C,
+* which holds VR whatever VE is, instead of being charged from VE and VG at every entry (17 mV of
+* V_OS at VIN 1.8 V, VE 1.7 V, from the pump bench). The shield's own capacitance loads CT.
+XCB0 BT M sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ B, half of 3 pF
+XCB1 BT M sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ B, other half
 
 * sample switches
 XM1C CT PH1 VR VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ settles 3 pF in < 20 ns
@@ -60,16 +53,10 @@ XINVP ONB PH2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=
 XINVN ONB PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSWE VIN VSS PH2 ONB CT VE pump_bsw
 XSWG VIN VSS PH2 ONB BT VG pump_bsw
-
-* wire loads
-Cw_ct CT VSS 5f $ wire load est.
-Cw_m M VSS 5f $ wire load est.
-Cw_bt BT VSS 5f $ wire load est.
-Cw_onb ONB VSS 3f $ wire load est.
 .ends pump_slice
 
-* EIGHT-PHASE OFFSET PUMP
-.subckt offset_pump VIN VSS EN VE VG VR VAIN PH1_0 PH1_1 PH1_2 PH1_3 PH1_4 PH1_5 PH1_6 PH1_7
+* DRAWN CORE: EIGHT-PHASE OFFSET PUMP AND PASS DEVICE
+.subckt ldo_core VIN VSS EN VE VG VR VAIN VOUT PH1_0 PH1_1 PH1_2 PH1_3 PH1_4 PH1_5 PH1_6 PH1_7
 + PH2_0 PH2_1 PH2_2 PH2_3 PH2_4 PH2_5 PH2_6 PH2_7
 XS0 VIN VSS VE VG VR VAIN PH1_0 PH2_0 pump_slice
 XS1 VIN VSS VE VG VR VAIN PH1_1 PH2_1 pump_slice
@@ -83,9 +70,13 @@ XS7 VIN VSS VE VG VR VAIN PH1_7 PH2_7 pump_slice
 * disabled: pass gate to VIN
 XMOFF VG EN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the pass device off in < 1 us
 
-* wire loads
-Cw_ve VE VSS 40f $ wire load est., 8-slice bus
-Cw_vg VG VSS 40f $ wire load est., 8-slice bus
-Cw_vr VR VSS 30f $ wire load est.
-Cw_vain VAIN VSS 30f $ wire load est.
-.ends offset_pump
+* PASS DEVICE
+* 208 fingers of 5 um (W 1040 um): at VIN 1.1 V, 5 mA, 0 C the gate needs 0.72 V at slow
+* and 0.49 V at fs_cold, which the offset covers; at fast, 70 C, 0.5 mA it still needs
+* 0.12 V of Vsg, so VE can turn it down from below its top at VIN - 0.1 V
+* L 0.35 um: shortest lvt length, least gate charge for the pump
+* one row; every diffusion stripe 0.29 um wide as drawn: drain in 104, source in 105 (2 at the ends)
+* n-well at VIN
+XMP VOUT VG VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1040 nf=208
++ ad=150.8 pd=1100.16 as=152.25 ps=1110.74
+.ends ldo_core

@@ -1,0 +1,447 @@
+# Magic script: draws ldo_core (offset pump and pass device) with the kit's generators.
+# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ldo_core.tcl
+# Writes $::env(LAYOUT_OUT) (default build/layout/ldo_core.gds).
+
+# SIZES (edit, then make layout and signoff extract)
+set PASS_NF   208    ;# pass-device fingers
+set PASS_W    5.0    ;# pass-device finger width, um
+set PASS_L    0.35
+set UNIT      27.2   ;# bucket unit MIM side, um; two units a 3 pF bucket
+set SAMP_W    1.5    ;# sample switches XM1C, XM1M, XM1B
+set SAMP_L    0.15
+set XFER_W    3.0    ;# transfer switch XMS
+set XFER_L    0.15
+set CB_W      6.0    ;# bootstrap MIM side, um
+
+# PITCHES
+set TP   0.56   ;# metal2 track pitch in a device row
+set SP   0.9    ;# metal3 spine pitch in a slice, equal to CP
+set CP   0.9    ;# metal2 and metal3 track pitch in the bucket array
+set GAP  3.0    ;# gap between unit rows, for top-plate leads
+
+set out build/layout/ldo_core.gds
+if {[info exists ::env(LAYOUT_OUT)]} {set out $::env(LAYOUT_OUT)}
+
+snap internal
+
+# ---------- painting, in um ----------
+proc g {v} {return [expr {round($v * 200.0)}]}
+proc B {x1 y1 x2 y2} {
+    if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
+    if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
+    box [g $x1] [g $y1] [g $x2] [g $y2]
+}
+proc P {layer x1 y1 x2 y2} {B $x1 $y1 $x2 $y2; paint $layer}
+proc C {layer x y w h} {P $layer [expr {$x-$w/2.0}] [expr {$y-$h/2.0}] [expr {$x+$w/2.0}] [expr {$y+$h/2.0}]}
+proc V1h {x y} {C m1 $x $y 0.38 0.26; C m2 $x $y 0.38 0.3; C via1 $x $y 0.26 0.26}
+proc V1 {x y} {C m1 $x $y 0.26 0.38; C m2 $x $y 0.38 0.3; C via1 $x $y 0.26 0.26}
+proc V2 {x y} {C m2 $x $y 0.4 0.4; C m3 $x $y 0.5 0.5; C via2 $x $y 0.28 0.28}
+proc V3 {x y} {C m3 $x $y 0.5 0.5; C m4 $x $y 0.5 0.5; C via3 $x $y 0.32 0.32}
+proc MC {x y} {C li $x $y 0.17 0.35; C m1 $x $y 0.23 0.35; C mcon $x $y 0.17 0.17}
+proc label_on {name layer x y} {C $layer $x $y 0.4 0.4; B $x $y $x $y; label $name c $layer; port make}
+
+# kit device at (x, y), origin at its centre
+proc dev {name gen x y params} {
+    box 0 0 0 0
+    magic::gencell sky130::$gen $name {*}$params
+    set cd [instance list celldef $name]
+    select cell $name
+    delete
+    getcell $cd child 0 0 parent [g $x] [g $y]
+    identify $name
+    select clear
+}
+
+# ---------- one row of devices with its own metal2 tracks ----------
+# devs: {name kind w l gate src drn body} with kind n, p or nx (nfet in a deep n-well pocket).
+# The gate leaves up to the upper tracks, source, drain and body leave down on metal1.
+# ext: net -> x of its spine; the track runs there and climbs to metal3.
+# Returns a dict of track y per net ("u NET" and "d NET").
+proc row {x0 yc devs upper lower links ext} {
+    global TP
+    set xs {}
+    set x $x0
+    set stubs {}
+    set hmax 0
+    set k 0
+    foreach d $devs {
+        lassign $d name kind w l gn sn dn bn
+        if {$kind eq "link"} {
+            set x [expr {$x + 0.6}]
+            lappend stubs [list link $x $name]
+            set x [expr {$x + 0.6}]
+            continue
+        }
+        set hx [expr {$l / 2.0 + 0.29 + 0.69}]
+        set hy [expr {$w / 2.0 + 0.92}]
+        if {$kind eq "nx"} {set pad 2.1} else {set pad 0}
+        set x [expr {$x + $hx + $pad}]
+        if {$kind eq "p"} {set gen sky130_fd_pr__pfet_01v8_lvt} else {set gen sky130_fd_pr__nfet_01v8}
+        dev $name $gen $x $yc [list w $w l $l nf 1 guard 1 topc 1 botc 0 viagl 100]
+        set xsd [expr {$l / 2.0 + 0.145}]
+        set xb [expr {-($l / 2.0 + 0.715)}]
+        lappend stubs [list up [expr {$x}] [expr {$yc + $w / 2.0 + 0.12}] $gn]
+        lappend stubs [list dn [expr {$x - $xsd}] [expr {$yc - $w / 2.0 - 0.1}] $sn]
+        lappend stubs [list dn [expr {$x + $xsd}] [expr {$yc - $w / 2.0 - 0.1}] $dn]
+        lappend stubs [list dn [expr {$x + $xb}] [expr {$yc - $w / 2.0 - 0.3}] $bn]
+        if {$kind eq "nx"} {
+            # deep n-well pocket: the kit's ring, tapped to VIN
+            set e 1.4
+            B [expr {$x - $hx - $e}] [expr {$yc - $hy - $e}] [expr {$x + $hx + $e}] [expr {$yc + $hy + $e}]
+            sky130::deep_nwell_draw
+            set ty [expr {$yc - $hy - $e - 0.03}]
+            set tx [expr {$x - $hx - 0.2}]
+            MC $tx $ty
+            lappend stubs [list dn $tx $ty VIN]
+        }
+        if {$hy > $hmax} {set hmax $hy}
+        set x [expr {$x + $hx + $pad + 0.5}]
+        if {$kind eq "p"} {set x [expr {$x + 0.9}]}
+        if {$kind eq "nx"} {set x [expr {$x + 0.5}]}
+    }
+    set tracks {}
+    set i 0
+    foreach n $upper {dict set tracks "u $n" [expr {$yc + $hmax + 0.6 + $i * $TP}]; incr i}
+    set i 0
+    foreach n $lower {dict set tracks "d $n" [expr {$yc - $hmax - 0.6 - $i * $TP}]; incr i}
+    # spans of each track
+    set span {}
+    foreach s $stubs {
+        if {[lindex $s 0] eq "link"} {
+            set n [lindex $s 2]
+            foreach side {u d} {dict lappend span "$side $n" [lindex $s 1]}
+        } else {
+            lassign $s dir sx sy n
+            if {$dir eq "up"} {set key "u $n"} else {set key "d $n"}
+            dict lappend span $key $sx
+        }
+    }
+    dict for {n xp} $ext {
+        foreach side {u d} {if {[dict exists $tracks "$side $n"]} {dict lappend span "$side $n" $xp}}
+    }
+    dict for {key xl} $span {
+        if {![dict exists $tracks $key]} {error "no track for $key"}
+        set ty [dict get $tracks $key]
+        set xl [lsort -real $xl]
+        P m2 [expr {[lindex $xl 0] - 0.19}] [expr {$ty - 0.15}] [expr {[lindex $xl end] + 0.19}] [expr {$ty + 0.15}]
+    }
+    # stubs
+    foreach s $stubs {
+        if {[lindex $s 0] eq "link"} {
+            set n [lindex $s 2]
+            set sx [lindex $s 1]
+            set y1 [dict get $tracks "d $n"]
+            set y2 [dict get $tracks "u $n"]
+            P m1 [expr {$sx - 0.13}] $y1 [expr {$sx + 0.13}] $y2
+            V1 $sx $y1
+            V1 $sx $y2
+            continue
+        }
+        lassign $s dir sx sy n
+        if {$dir eq "up"} {set key "u $n"} else {set key "d $n"}
+        set ty [dict get $tracks $key]
+        P m1 [expr {$sx - 0.115}] $sy [expr {$sx + 0.115}] $ty
+        V1 $sx $ty
+    }
+    dict for {n xp} $ext {
+        foreach side {u d} {
+            if {[dict exists $tracks "$side $n"]} {V2 $xp [dict get $tracks "$side $n"]}
+        }
+    }
+    return [list $x $tracks [expr {$yc - $hmax - 0.6 - ([llength $lower] - 1) * $TP - 0.5}] [expr {$yc + $hmax + 0.6 + ([llength $upper] - 1) * $TP + 0.5}]]
+}
+
+# kit device def made once, placed many times
+proc place {cd name x y} {
+    box 0 0 0 0
+    getcell $cd child 0 0 parent [g $x] [g $y]
+    identify $name
+    select clear
+}
+proc gendef {gen params} {
+    box 0 0 0 0
+    magic::gencell sky130::$gen tmpdev {*}$params
+    set cd [instance list celldef tmpdev]
+    select cell tmpdev
+    delete
+    select clear
+    return $cd
+}
+
+# ---------- SLICE: sample row and two bootstrapped switch rows, metal3 spine on the right ----------
+load ldo_core_slice -force
+edit
+set SPINE {CT M BT VIN VSS VE VG VR VAIN PH1 PH2 ONB}
+
+proc bsw_devs {p S D} {
+    global XFER_W XFER_L
+    return [list \
+        [list ${p}XMS nx $XFER_W $XFER_L $p.G $S $D $S] \
+        [list ${p}XMBS n 0.5 0.15 $p.G $S $p.BT VSS] \
+        [list ${p}XMY n 0.5 0.15 $p.G $p.BT $p.Y VSS] \
+        [list ${p}XMY2 n 0.5 0.15 PH2 $p.BT $p.Y VSS] \
+        [list ${p}XMB0 n 0.5 0.15 ONB VSS $p.BT VSS] \
+        [list ${p}XMG0 n 0.5 0.15 ONB VSS $p.X VSS] \
+        [list ${p}XMG1 n 0.5 0.5 VIN $p.X $p.G VSS] \
+        [list $p.G link] [list $p.Y link] [list VIN link] \
+        [list ${p}XMTG p 1 0.35 $p.Y $p.T $p.G $p.T] \
+        [list ${p}XMPT p 1 1 $p.G VIN $p.T $p.T] \
+        [list ${p}XMPY p 0.55 0.35 PH2 VIN $p.Y VIN]]
+}
+# spine x of each net, first the row widths
+set SX0 44.0
+set spx {}
+set i 0
+foreach n $SPINE {dict set spx $n [expr {$SX0 + $i * $SP}]; incr i}
+proc ext_of {nets} {
+    global spx
+    set e {}
+    foreach n $nets {dict set e $n [dict get $spx $n]}
+    return $e
+}
+# sample row
+set rc [row 0 0 [list \
+    [list XM1C n $SAMP_W $SAMP_L PH1 VR CT VSS] \
+    [list XM1M n $SAMP_W $SAMP_L PH1 VSS M VSS] \
+    [list XM1B n $SAMP_W $SAMP_L PH1 VAIN BT VSS] \
+    [list XINVN n 0.5 0.15 PH2 VSS ONB VSS] \
+    [list XINVP p 1 0.35 PH2 VIN ONB VIN]] \
+    {PH1 PH2} {CT VR M VSS BT VAIN ONB VIN} {} [ext_of {PH1 PH2 CT VR M VSS BT VAIN ONB VIN}]]
+set ybot_s [lindex $rc 2]
+# bootstrapped switch rows: G (to VG, bucket B) below, E (to VE, bucket C) above
+set bsw_upper {G ONB PH2 VIN Y}
+set bsw_lower {BT T S D VSS X G Y VIN}
+proc bsw_row {p S D yc} {
+    global bsw_upper bsw_lower CB_W
+    set up {}; foreach n $bsw_upper {if {[llength [split $n .]] == 1 && $n in {G Y BT T X}} {lappend up $p.$n} else {lappend up $n}}
+    set lo {}
+    foreach n $bsw_lower {
+        if {$n eq "S"} {lappend lo $S} elseif {$n eq "D"} {lappend lo $D} elseif {$n in {G Y BT T X}} {lappend lo $p.$n} else {lappend lo $n}
+    }
+    set r [row 0 $yc [bsw_devs $p $S $D] $up $lo {} [ext_of [list VIN VSS PH2 ONB $S $D]]]
+    set tr [lindex $r 1]
+    # bootstrap capacitor over the nfets: bottom plate down to BT, top plate to T on the left
+    set ybt [dict get $tr "d $p.BT"]
+    set yt [dict get $tr "d $p.T"]
+    set mx 14.0
+    set my [expr {$ybt + 4.4}]
+    place [gendef sky130_fd_pr__cap_mim_m3_1 [list w $CB_W l $CB_W]] ${p}XCB $mx $my
+    P m3 [expr {$mx - 0.3}] [expr {$ybt - 0.25}] [expr {$mx + 0.3}] [expr {$my - $CB_W / 2.0}]
+    V2 $mx $ybt
+    set tx [expr {$mx - $CB_W / 2.0 - 2.7}]
+    P m4 $tx [expr {$my - 0.3}] [expr {$mx - $CB_W / 2.0}] [expr {$my + 0.3}]
+    V3 $tx $my
+    P m3 [expr {$tx - 0.25}] $yt [expr {$tx + 0.25}] $my
+    V2 $tx $yt
+    # T track reaches the pad
+    P m2 [expr {$tx - 0.2}] [expr {$yt - 0.15}] [expr {[lindex $r 0] - 0.5}] [expr {$yt + 0.15}]
+    return $r
+}
+set rg [bsw_row G BT VG [expr {[lindex $rc 3] + 8.6}]]
+set ra [bsw_row E CT VE [expr {[lindex $rg 3] + 10.5}]]
+set ytop_s [lindex $ra 3]
+set xend_s [expr {[lindex [dict values $spx] end] + 1.0}]
+foreach n $SPINE {
+    set x [dict get $spx $n]
+    P m3 [expr {$x - 0.2}] $ybot_s [expr {$x + 0.2}] $ytop_s
+}
+puts "slice: rows end at [lindex $rc 0] [lindex $rg 0] [lindex $ra 0], spine $SX0..$xend_s, height $ybot_s..$ytop_s"
+
+# ---------- TOP ----------
+load ldo_core -force
+edit
+set UH [expr {$UNIT / 2.0 + 0.2}]        ;# unit's metal3 half height
+set UW [expr {$UNIT / 2.0 + 0.93}]       ;# unit's metal3 half width
+set NH 24                                ;# middle-channel tracks: 8 slices x CT, M, BT
+set MIDH [expr {$NH * $CP + 3.2}]   ;# 1.6 um from each row: MIM plates keep 1.2 um, capm 1.34 um from other metal3
+set SLW [expr {$xend_s + 1.5}]
+set PITCH [expr {max(2 * $UW + 7.0, $SLW)}]
+set RP [expr {2 * $UH + $GAP}]
+proc ux {c} {global PITCH; return [expr {$c * $PITCH}]}
+proc uy {r} {
+    global RP MIDH
+    set y [expr {-$r * $RP}]
+    if {$r >= 2} {set y [expr {$y - $MIDH}]}
+    return $y
+}
+# channel track x right of column c, j = 0..5 (CT M BT of the upper slice, then of the lower one)
+proc tx {c j} {global UW CP; return [expr {[ux $c] + $UW + 1.2 + $j * $CP}]}
+
+# BUCKET ARRAY: rows 0 and 3 hold C, rows 1 and 2 hold B; slice k at (0,k) (1,k) (2,7-k) (3,7-k),
+# so every bucket's two units are point-symmetric about the centre. Ring of dummies around.
+set ucd [gendef sky130_fd_pr__cap_mim_m3_1 [list w $UNIT l $UNIT]]
+set ylow [expr {[uy 3] - $UH - $GAP / 2.0 - 0.5}]
+set yhigh [expr {[uy -1] + $UH + 3.0}]
+for {set r -1} {$r <= 4} {incr r} {
+    for {set c -1} {$c <= 8} {incr c} {
+        set x [ux $c]; set y [uy $r]
+        set dummy [expr {$r < 0 || $r > 3 || $c < 0 || $c > 7}]
+        if {$dummy} {
+            place $ucd DUM_${r}_$c $x $y
+            # top and bottom plate together, tied to VSS through the ring
+            P m4 [expr {$x + $UNIT / 2.0 - 2.0}] [expr {$y - 1.0}] [expr {$x + $UW - 0.02}] [expr {$y + 1.0}]
+            continue
+        }
+        if {$r < 2} {set s $c; set j0 0} else {set s [expr {7 - $c}]; set j0 3}
+        if {$r == 0 || $r == 3} {set kind C; set u [expr {$r == 0 ? 0 : 1}]} else {set kind B; set u [expr {$r == 1 ? 0 : 1}]}
+        place $ucd XS${s}_XC${kind}$u $x $y
+        if {$kind eq "C"} {set bot 0; set top 1} else {set bot 1; set top 2}
+        # bottom plate (metal3) right to its track
+        P m3 [expr {$x + $UW - 0.1}] [expr {$y - 0.3}] [tx $c [expr {$j0 + $bot}]] [expr {$y + 0.3}]
+        V2 [tx $c [expr {$j0 + $bot}]] $y
+        # top plate (metal4) into the gap, then to its track
+        if {$r < 2} {set ys [expr {$y + $UH + $GAP / 2.0}]} else {set ys [expr {$y - $UH - $GAP / 2.0}]}
+        set xl [expr {$x + $UNIT / 2.0 - 4.0}]
+        P m4 [expr {$xl - 0.3}] [expr {$y}] [expr {$xl + 0.3}] $ys
+        P m4 [expr {$xl - 0.3}] [expr {$ys - 0.3}] [tx $c [expr {$j0 + $top}]] [expr {$ys + 0.3}]
+        V3 [tx $c [expr {$j0 + $top}]] $ys
+        V2 [tx $c [expr {$j0 + $top}]] $ys
+        if {$kind eq "B"} {
+            # metal2 shield under B's bottom plate, tied to CT
+            P m2 [expr {$x - $UW}] [expr {$y - $UH}] [expr {[tx $c $j0] + 0.2}] [expr {$y + $UH}]
+        }
+    }
+}
+# dummy ring: top plates joined on metal4
+for {set c -1} {$c <= 7} {incr c} {
+    foreach r {-1 4} {
+        P m4 [expr {[ux $c] + $UNIT / 2.0 - 2.0}] [expr {[uy $r] - 1.0}] [expr {[ux [expr {$c + 1}]] - 5.0}] [expr {[uy $r] + 1.0}]
+    }
+}
+for {set r -1} {$r <= 3} {incr r} {
+    foreach c {-1 8} {
+        P m4 [expr {[ux $c] - 6.0}] [uy $r] [expr {[ux $c] - 4.0}] [uy [expr {$r + 1}]]
+    }
+}
+# channel tracks (metal2) and the middle channel (metal3)
+set ymid0 [expr {[uy 1] - $UH - 1.6 - 0.2}]
+for {set k 0} {$k < 8} {incr k} {
+    for {set n 0} {$n < 3} {incr n} {
+        set yh [expr {$ymid0 - (3 * $k + $n) * $CP}]
+        set xa [tx $k $n]
+        set xb [tx [expr {7 - $k}] [expr {3 + $n}]]
+        P m2 [expr {$xa - 0.15}] $yh [expr {$xa + 0.15}] $yhigh
+        P m2 [expr {$xb - 0.15}] $ylow [expr {$xb + 0.15}] $yh
+        P m3 $xa [expr {$yh - 0.2}] $xb [expr {$yh + 0.2}]
+        V2 $xa $yh
+        V2 $xb $yh
+    }
+}
+
+# SLICES above their columns, spine's CT M BT over the column's channel tracks
+set ys0 [expr {$yhigh + 1.0 - $ybot_s}]
+for {set k 0} {$k < 8} {incr k} {
+    set xo [expr {[tx $k 0] - [dict get $spx CT]}]
+    box 0 0 0 0
+    getcell ldo_core_slice child 0 0 parent [g $xo] [g $ys0]
+    identify XS$k
+    select clear
+    foreach n {CT M BT} j {0 1 2} {
+        P m3 [expr {[tx $k $j] - 0.2}] $yhigh [expr {[tx $k $j] + 0.2}] [expr {$ys0 + $ybot_s + 0.5}]
+        V2 [tx $k $j] $yhigh
+    }
+}
+# BUSES (metal4) above the slices; pins at their left ends
+set ytop [expr {$ys0 + $ytop_s}]
+# risers on metal4 down the left side; each bus starts at its riser, and a bus lower down has
+# its riser further right, so no riser crosses another net's bus
+set BUSES {VSS 2.0 VG 1.0 VIN 3.0 VE 1.0 VR 1.0 VAIN 1.0}
+set xleft [expr {[ux -1] - $UW - 16.0}]
+set xvin [expr {$xleft + 1.5}]
+set xvg  [expr {$xleft + 5.0}]
+set xvss [expr {$xleft + 8.0}]
+set bus0 [dict create VSS [expr {$xvss - 1.0}] VG [expr {$xvg - 0.5}] VIN [expr {$xvin - 1.5}] VE $xleft VR $xleft VAIN $xleft]
+set xright [expr {[tx 7 0] - [dict get $spx CT] + $xend_s}]
+set yb [expr {$ytop + 2.0}]
+set busy {}
+foreach {n w} $BUSES {
+    set yb [expr {$yb + $w / 2.0 + 0.5}]
+    dict set busy $n $yb
+    P m4 [dict get $bus0 $n] [expr {$yb - $w / 2.0}] $xright [expr {$yb + $w / 2.0}]
+    set yb [expr {$yb + $w / 2.0 + 0.5}]
+}
+set ypin [expr {$yb + 2.0}]
+for {set k 0} {$k < 8} {incr k} {
+    set xo [expr {[tx $k 0] - [dict get $spx CT]}]
+    foreach n {VSS VIN VE VG VR VAIN} {
+        set x [expr {$xo + [dict get $spx $n]}]
+        P m3 [expr {$x - 0.2}] $ytop [expr {$x + 0.2}] [dict get $busy $n]
+        V3 $x [dict get $busy $n]
+    }
+    foreach n {PH1 PH2} {
+        set x [expr {$xo + [dict get $spx $n]}]
+        P m3 [expr {$x - 0.2}] $ytop [expr {$x + 0.2}] $ypin
+        label_on ${n}_$k m3 $x [expr {$ypin - 0.2}]
+    }
+}
+foreach n {VE VR VAIN} {label_on $n m4 [expr {$xleft + 0.3}] [dict get $busy $n]}
+
+# VSS riser to the dummy ring
+P m4 [expr {$xvss - 1.0}] [uy -1] [expr {$xvss + 1.0}] [dict get $busy VSS]
+P m4 [expr {$xvss - 1.0}] [expr {[uy -1] - 1.0}] [expr {[ux -1]}] [expr {[uy -1] + 1.0}]
+label_on VSS m4 $xvss [dict get $busy VSS]
+
+# PASS DEVICE: interdigitated fingers, source stripes to the VIN strap above the middle,
+# drain stripes to the VOUT strap below, gates to a metal2 strap along the top
+set ypass [expr {[uy 4] - $UH - 6.0 - $PASS_W / 2.0}]
+set half [expr {($PASS_NF * $PASS_L + ($PASS_NF + 1) * 0.29) / 2.0}]
+set xmoff0 [expr {$xvg + 2.0}]
+set xpass [expr {$xmoff0 + 12.0 + $half}]
+dev XMP sky130_fd_pr__pfet_01v8_lvt $xpass $ypass [list w $PASS_W l $PASS_L nf $PASS_NF guard 1 topc 1 botc 0 viagl 100]
+set fp [expr {$PASS_L + 0.29}]
+set yin1 [expr {$ypass + 0.25}]
+set yin2 [expr {$ypass + $PASS_W / 2.0 - 0.5}]
+set yout1 [expr {$ypass - $PASS_W / 2.0 + 0.0}]
+set yout2 [expr {$ypass - 0.25}]
+set yg [expr {$ypass + $PASS_W / 2.0 + 0.12}]
+for {set i 0} {$i <= $PASS_NF} {incr i} {
+    set x [expr {$xpass - $half + 0.145 + $i * $fp}]
+    if {$i % 2 == 0} {set y1 $yin1; set y2 $yin2} else {set y1 $yout1; set y2 $yout2}
+    P m1 [expr {$x - 0.13}] [expr {$y1 - 0.06}] [expr {$x + 0.13}] [expr {$y2 + 0.06}]
+    P via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+for {set j 0} {$j < $PASS_NF} {incr j 4} {
+    V1h [expr {$xpass - $half + 0.29 + $PASS_L / 2.0 + $j * $fp}] $yg
+}
+set xl [expr {$xpass - $half}]
+set xr [expr {$xpass + $half}]
+set xbar [expr {$xl - 0.425}]
+P m2 [expr {$xbar - 0.2}] $yin1 $xr $yin2
+P m2 $xl $yout1 [expr {$xr + 3.0}] $yout2
+P via2 $xl [expr {$yin1 + 0.1}] $xr [expr {$yin2 - 0.1}]
+P via2 $xl [expr {$yout1 + 0.1}] $xr [expr {$yout2 - 0.1}]
+P m3 [expr {$xvin - 1.5}] $yin1 $xr $yin2
+P m3 $xl $yout1 [expr {$xr + 3.0}] $yout2
+P m2 $xvg [expr {$yg - 0.15}] $xr [expr {$yg + 0.15}]
+P m1 [expr {$xl + 0.2}] [expr {$yg - 0.1}] [expr {$xr - 0.2}] [expr {$yg + 0.1}]
+# n-well ring to VIN
+P m1 [expr {$xbar - 0.13}] $yin1 [expr {$xbar + 0.13}] $yin2
+P via1 [expr {$xbar - 0.13}] $yin1 [expr {$xbar + 0.13}] $yin2
+# risers
+P m4 [expr {$xvin - 1.5}] $yin1 [expr {$xvin + 1.5}] [dict get $busy VIN]
+P via3 [expr {$xvin - 1.0}] [expr {$yin1 + 0.1}] [expr {$xvin + 1.0}] [expr {$yin2 - 0.1}]
+label_on VIN m4 $xvin [dict get $busy VIN]
+P m4 [expr {$xvg - 0.5}] $yg [expr {$xvg + 0.5}] [dict get $busy VG]
+V2 $xvg $yg
+V3 $xvg $yg
+label_on VG m4 $xvg [dict get $busy VG]
+label_on VOUT m3 [expr {$xr + 2.5}] [expr {($yout1 + $yout2) / 2.0}]
+
+# XMOFF beside the pass device: EN on its gate track
+set xvin_off [expr {$xmoff0 + 7.0}]
+set rm [row $xmoff0 [expr {$ypass - 8.0}] [list [list XMOFF p 2 0.35 EN VIN VG VIN]] {EN} {VIN VG} {} [dict create VIN $xvin_off VG $xvg]]
+set trm [lindex $rm 1]
+V3 $xvg [dict get $trm "d VG"]
+P m4 [expr {$xvg - 0.5}] [dict get $trm "d VG"] [expr {$xvg + 0.5}] $yg
+V3 $xvin_off [dict get $trm "d VIN"]
+P m4 [expr {$xvin_off - 0.5}] [dict get $trm "d VIN"] [expr {$xvin_off + 0.5}] $yin2
+P via3 [expr {$xvin_off - 0.34}] [expr {$yin1 + 0.1}] [expr {$xvin_off + 0.34}] [expr {$yin2 - 0.1}]
+set yen [dict get $trm "u EN"]
+P m2 [expr {$xmoff0 - 1.0}] [expr {$yen - 0.15}] [expr {$xmoff0 + 3.0}] [expr {$yen + 0.15}]
+label_on EN m2 [expr {$xmoff0 - 0.8}] $yen
+
+select top cell
+puts "core bbox (um): [expr {[lindex [box values] 0] / 200.0}] [expr {[lindex [box values] 1] / 200.0}] [expr {[lindex [box values] 2] / 200.0}] [expr {[lindex [box values] 3] / 200.0}]"
+file mkdir [file dirname $out]
+gds write $out
+quit -noprompt
