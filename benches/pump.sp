@@ -61,36 +61,27 @@ meas tran ve_lo avg v(ve) from=1.4u to=2.0u
 meas tran ve_hi avg v(ve) from=3.4u to=4.0u
 let gsc_us = 1e6 * (i_hi - i_lo) / (ve_hi - ve_lo)
 echo "gsc_us = $&gsc_us"
-let k = 0
-let fwd = -1
-let oxide = 0
-while k < 8
-  let d1 = vecmax(v(xp.xs{$&k}.ct) - v(ve))
-  let d2 = vecmax(v(xp.xs{$&k}.bt) - v(vg))
-  let o1 = vecmax(v(xp.xs{$&k}.xswe.g) - v(xp.xs{$&k}.ct))
-  let o2 = vecmax(v(xp.xs{$&k}.xswg.g) - v(xp.xs{$&k}.bt))
-  let o3 = vecmax(v(xp.xs{$&k}.xswe.g) - v(ve))
-  let o4 = vecmax(v(xp.xs{$&k}.xswg.g) - v(vg))
-  if d1 > fwd
-    let fwd = d1
-  end
-  if d2 > fwd
-    let fwd = d2
-  end
-  if o1 > oxide
-    let oxide = o1
-  end
-  if o2 > oxide
-    let oxide = o2
-  end
-  if o3 > oxide
-    let oxide = o3
-  end
-  if o4 > oxide
-    let oxide = o4
-  end
-  let k = k + 1
-end
+* worst over the eight slices; names written out so that they also reach the extracted core
+let fwd = -1 + 0 * v(ve)
+let ox = 0 * v(ve)
+let fwd = max(fwd, max(v(xp.xs0.ct) - v(ve), v(xp.xs0.bt) - v(vg)))
+let ox = max(ox, max(max(v(xp.xs0.xswe.g) - v(xp.xs0.ct), v(xp.xs0.xswg.g) - v(xp.xs0.bt)), max(v(xp.xs0.xswe.g) - v(ve), v(xp.xs0.xswg.g) - v(vg))))
+let fwd = max(fwd, max(v(xp.xs1.ct) - v(ve), v(xp.xs1.bt) - v(vg)))
+let ox = max(ox, max(max(v(xp.xs1.xswe.g) - v(xp.xs1.ct), v(xp.xs1.xswg.g) - v(xp.xs1.bt)), max(v(xp.xs1.xswe.g) - v(ve), v(xp.xs1.xswg.g) - v(vg))))
+let fwd = max(fwd, max(v(xp.xs2.ct) - v(ve), v(xp.xs2.bt) - v(vg)))
+let ox = max(ox, max(max(v(xp.xs2.xswe.g) - v(xp.xs2.ct), v(xp.xs2.xswg.g) - v(xp.xs2.bt)), max(v(xp.xs2.xswe.g) - v(ve), v(xp.xs2.xswg.g) - v(vg))))
+let fwd = max(fwd, max(v(xp.xs3.ct) - v(ve), v(xp.xs3.bt) - v(vg)))
+let ox = max(ox, max(max(v(xp.xs3.xswe.g) - v(xp.xs3.ct), v(xp.xs3.xswg.g) - v(xp.xs3.bt)), max(v(xp.xs3.xswe.g) - v(ve), v(xp.xs3.xswg.g) - v(vg))))
+let fwd = max(fwd, max(v(xp.xs4.ct) - v(ve), v(xp.xs4.bt) - v(vg)))
+let ox = max(ox, max(max(v(xp.xs4.xswe.g) - v(xp.xs4.ct), v(xp.xs4.xswg.g) - v(xp.xs4.bt)), max(v(xp.xs4.xswe.g) - v(ve), v(xp.xs4.xswg.g) - v(vg))))
+let fwd = max(fwd, max(v(xp.xs5.ct) - v(ve), v(xp.xs5.bt) - v(vg)))
+let ox = max(ox, max(max(v(xp.xs5.xswe.g) - v(xp.xs5.ct), v(xp.xs5.xswg.g) - v(xp.xs5.bt)), max(v(xp.xs5.xswe.g) - v(ve), v(xp.xs5.xswg.g) - v(vg))))
+let fwd = max(fwd, max(v(xp.xs6.ct) - v(ve), v(xp.xs6.bt) - v(vg)))
+let ox = max(ox, max(max(v(xp.xs6.xswe.g) - v(xp.xs6.ct), v(xp.xs6.xswg.g) - v(xp.xs6.bt)), max(v(xp.xs6.xswe.g) - v(ve), v(xp.xs6.xswg.g) - v(vg))))
+let fwd = max(fwd, max(v(xp.xs7.ct) - v(ve), v(xp.xs7.bt) - v(vg)))
+let ox = max(ox, max(max(v(xp.xs7.xswe.g) - v(xp.xs7.ct), v(xp.xs7.xswg.g) - v(xp.xs7.bt)), max(v(xp.xs7.xswe.g) - v(ve), v(xp.xs7.xswg.g) - v(vg))))
+let fwd = vecmax(fwd)
+let oxide = vecmax(ox)
 echo "pwell_fwd_max_v = $&fwd"
 echo "oxide_max_v = $&oxide"
 let vos_lo = vg_lo - ve_lo

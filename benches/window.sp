@@ -17,6 +17,11 @@ RVR vr2_s vr2 2k
 VVA va2_s 0 {0.106*vdd}
 RVA va2_s vain2 2k
 
+* ONE FINGER OF THE PASS DEVICE, for its Vt: the extracted core's devices are renumbered
+VSGR vin gr 0
+VOR voutr 0 0.8
+XVT voutr gr vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 * OFFSET REFERENCE, ENABLED
 * 6 pF on each output stands in for the sampled buckets
 VEN en_s 0 {vdd}
@@ -36,8 +41,9 @@ set vsg_heavy = "$&vsg_heavy_v"
 
 * saturation margin at 5 mA: Vsd - (Vsg - |Vt|)
 alter VSG dc = $vsg_heavy
+alter VSGR dc = $vsg_heavy
 op
-let vth_heavy_v = abs(@m.xp.xmp.msky130_fd_pr__pfet_01v8_lvt[vth])
+let vth_heavy_v = abs(@m.xvt.msky130_fd_pr__pfet_01v8_lvt[vth])
 let sat_margin_v = v(vin) - 0.8 - ($vsg_heavy - vth_heavy_v)
 echo "vth_heavy_v = $&vth_heavy_v"
 echo "sat_margin_v = $&sat_margin_v"
