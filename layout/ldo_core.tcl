@@ -15,7 +15,7 @@ set CB_W      6.0    ;# bootstrap MIM side, um
 
 # PITCHES
 set TP   0.56   ;# metal2 track pitch in a device row
-set SP   0.9    ;# metal3 spine pitch in a slice, equal to CP
+set SP   1.5    ;# metal3 spine pitch in a slice, past the bucket nets
 set CP   0.9    ;# metal2 and metal3 track pitch in the bucket array
 set GAP  3.0    ;# gap between unit rows, for top-plate leads
 
@@ -171,7 +171,9 @@ proc gendef {gen params} {
 # ---------- SLICE: sample row and two bootstrapped switch rows, metal3 spine on the right ----------
 load ldo_core_slice -force
 edit
-set SPINE {CT M BT VIN VSS VE VG VR VAIN PH1 PH2 ONB}
+# bucket nets first, on the array's track pitch; VE and VG each between supplies, the switching
+# nets last, 1.5 um apart against coupling
+set SPINE {CT M BT VIN VE VSS VG VR VAIN ONB PH2 PH1}
 
 proc bsw_devs {p S D} {
     global XFER_W XFER_L
@@ -188,11 +190,28 @@ proc bsw_devs {p S D} {
         [list ${p}XMPT p 1 1 $p.G VIN $p.T $p.T] \
         [list ${p}XMPY p 0.55 0.35 PH2 VIN $p.Y VIN]]
 }
-# spine x of each net, first the row widths
-set SX0 44.0
+# width of a row, as row steps through it
+proc row_width {devs} {
+    set x 0
+    foreach d $devs {
+        lassign $d name kind w l
+        if {$kind eq "link"} {set x [expr {$x + 1.2}]; continue}
+        set hx [expr {$l / 2.0 + 0.98}]
+        if {$kind eq "nx"} {set pad 2.1} else {set pad 0}
+        set x [expr {$x + 2 * ($hx + $pad) + 0.5}]
+        if {$kind eq "p"} {set x [expr {$x + 0.9}]}
+        if {$kind eq "nx"} {set x [expr {$x + 0.5}]}
+    }
+    return $x
+}
+# spine x of each net, right of the widest row
+set SX0 [expr {[row_width [bsw_devs E CT VE]] + 4.0}]
 set spx {}
 set i 0
-foreach n $SPINE {dict set spx $n [expr {$SX0 + $i * $SP}]; incr i}
+foreach n $SPINE {
+    if {$i < 3} {dict set spx $n [expr {$SX0 + $i * $CP}]} else {dict set spx $n [expr {$SX0 + 2 * $CP + ($i - 2) * $SP}]}
+    incr i
+}
 proc ext_of {nets} {
     global spx
     set e {}
@@ -240,7 +259,7 @@ proc bsw_row {p S D yc} {
 set rg [bsw_row G BT VG [expr {[lindex $rc 3] + 8.6}]]
 set ra [bsw_row E CT VE [expr {[lindex $rg 3] + 10.5}]]
 set ytop_s [lindex $ra 3]
-set xend_s [expr {[lindex [dict values $spx] end] + 1.0}]
+set xend_s [expr {[dict get $spx PH1] + 1.0}]
 foreach n $SPINE {
     set x [dict get $spx $n]
     P m3 [expr {$x - 0.2}] $ybot_s [expr {$x + 0.2}] $ytop_s
@@ -345,12 +364,13 @@ for {set k 0} {$k < 8} {incr k} {
 set ytop [expr {$ys0 + $ytop_s}]
 # risers on metal4 down the left side; each bus starts at its riser, and a bus lower down has
 # its riser further right, so no riser crosses another net's bus
-set BUSES {VSS 2.0 VG 1.0 VIN 3.0 VE 1.0 VR 1.0 VAIN 1.0}
+# VSS2, a second VSS line fed by the slices' spines, keeps VE off the reference buses
+set BUSES {VSS 2.0 VG 1.0 VIN 3.0 VE 1.0 VSS2 1.0 VR 1.0 VAIN 1.0}
 set xleft [expr {[ux -1] - $UW - 16.0}]
 set xvin [expr {$xleft + 1.5}]
 set xvg  [expr {$xleft + 5.0}]
 set xvss [expr {$xleft + 8.0}]
-set bus0 [dict create VSS [expr {$xvss - 1.0}] VG [expr {$xvg - 0.5}] VIN [expr {$xvin - 1.5}] VE $xleft VR $xleft VAIN $xleft]
+set bus0 [dict create VSS [expr {$xvss - 1.0}] VG [expr {$xvg - 0.5}] VIN [expr {$xvin - 1.5}] VE $xleft VSS2 [expr {$xvss + 3.0}] VR $xleft VAIN $xleft]
 set xright [expr {[tx 7 0] - [dict get $spx CT] + $xend_s}]
 set yb [expr {$ytop + 2.0}]
 set busy {}
@@ -363,8 +383,8 @@ foreach {n w} $BUSES {
 set ypin [expr {$yb + 2.0}]
 for {set k 0} {$k < 8} {incr k} {
     set xo [expr {[tx $k 0] - [dict get $spx CT]}]
-    foreach n {VSS VIN VE VG VR VAIN} {
-        set x [expr {$xo + [dict get $spx $n]}]
+    foreach n {VSS VIN VE VG VR VAIN VSS2} {
+        if {$n eq "VSS2"} {set x [expr {$xo + [dict get $spx VSS]}]} else {set x [expr {$xo + [dict get $spx $n]}]}
         P m3 [expr {$x - 0.2}] $ytop [expr {$x + 0.2}] [dict get $busy $n]
         V3 $x [dict get $busy $n]
     }

@@ -7,7 +7,7 @@ restores gate drive at low VIN. Every block is hand-written SPICE on sky130A tra
 
 ```
  VREF 0.8 V ─►(−)┐              VR = 1.8·A         VAIN = (A + k)·VIN
- VFB ◄─ VOUT ─►(+)┤ ota ── VE ──► offset_pump (8 slices) ── VG ──► pass_pfet ──► VOUT
+ VFB ◄─ VOUT ─►(+)┤ ota ── VE ──► offset pump (8 slices) ── VG ──► pass pfet ──► VOUT
                   │ C_c (OUT to CC = VOUT)      ▲      ▲                          │ 200 pF
  CLK 40 MHz ─► phase_gen ─► PH1_0..7, PH2_0..7 ─┘      │                          │ + load
  EN, HOLD ───┘               offset_ref ─► VR, VAIN ───┘
@@ -17,13 +17,12 @@ restores gate drive at low VIN. Every block is hand-written SPICE on sky130A tra
 |---|---|
 | ota | self-biased recycling folded cascode, NMOS input, low output clamp, Miller capacitor to VOUT with a bypassed nulling resistor |
 | offset_ref | VR from an nfet_01v8 threshold, VAIN from a res_high_po divider, start-up; A = 0.075, and the divider adds the pump's loss k = 0.031 (docs/design.md) |
-| offset_pump | eight interleaved slices of two 3 pF MIM buckets, bootstrapped deep n-well switches |
+| ldo_core | the drawn core: the offset pump (eight interleaved slices of two 3 pF MIM buckets, bootstrapped deep n-well switches) and the pass device (pfet_01v8_lvt, L 0.35 um, W 1040 um in 208 fingers); layout/ldo_core.tcl |
 | phase_gen | self-correcting Johnson counter, per-slice non-overlap, HOLD clock gate |
-| pass_pfet | pfet_01v8_lvt, L 0.35 um, W 1040 um in 208 fingers |
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from one whole
+Every figure below is from the schematic (run before the core was drawn), from one whole
 `signoff run signoff/ldo.toml` in the clean-clone CI run on commit 47e83ad: the worst value over the five locked corners and
 the VIN values each row names. Its verdict was SIGNOFF OPEN: every gating row below is met, the stretch row
 ripple_stretch is missed (stretch rows gate nothing), and the model's row is open because the

@@ -1,12 +1,12 @@
 # cueshift-ldo design notes
 
 cueshift-ldo regulates 0.8 V for a SKY130 digital core rail at 0.5 to 5 mA from VIN 1.1 to 1.8 V,
-0 to 70 C. The error amplifier (`ota`) drives VE. The offset pump (`offset_pump`) carries VE to the
+0 to 70 C. The error amplifier (`ota`) drives VE. The offset pump (subcircuits `pump_slice` and `pump_bsw` in `ldo_core`) carries VE to the
 pass gate VG through series buckets that hold −VR and +VAIN, so VG = VE + VAIN − VR less the
 pump's loss. With VR = 1.8·A and VAIN = (A + 0.031)·VIN the delivered offset is
 V_OS = A·(VIN − 1.8 V) with VE at the top of its range (see the pump's loss below). The offset
 reference (`offset_ref`) makes VR from an nfet_01v8 threshold and VAIN from a poly divider. The phase generator (`phase_gen`)
-turns the 40 MHz clock into eight sample/transfer phase pairs. The pass device (`pass_pfet`) is a
+turns the 40 MHz clock into eight sample/transfer phase pairs. The pass device (XMP in `ldo_core`) is a
 pfet_01v8_lvt at L = 0.35 um. The technique follows "A Smart-Offset Analog LDO with 0.3V Minimum
 Input Voltage and 99.1% Current Efficiency" (section III).
 
@@ -16,9 +16,8 @@ Input Voltage and 99.1% Current Efficiency" (section III).
 |---|---|---|
 | ota | VIN VSS EN INP INN OUT CC | ip/ota.spice |
 | offset_ref | VIN VSS EN VR VAIN | ip/offset_ref.spice |
-| offset_pump | VIN VSS EN VE VG VR VAIN PH1_0..7 PH2_0..7 | ip/offset_pump.spice |
+| ldo_core (offset pump and pass device, drawn) | VIN VSS EN VE VG VR VAIN VOUT PH1_0..7 PH2_0..7 | ip/ldo_core.spice, layout/ldo_core.tcl |
 | phase_gen | VIN VSS CLK EN HOLD PH1_0..7 PH2_0..7 | ip/phase_gen.spice |
-| pass_pfet | VIN G VOUT | ip/pass_pfet.spice |
 | ldo (top) | VIN VSS VREF VFB VOUT EN CLK HOLD | ip/ldo.spice |
 
 The OTA's non-inverting input is VFB, so a rising VOUT lifts VE and VG and turns the pass device
