@@ -256,8 +256,11 @@ proc bsw_row {p S D yc} {
     P m2 [expr {$tx - 0.2}] [expr {$yt - 0.15}] [expr {[lindex $r 0] - 0.5}] [expr {$yt + 0.15}]
     return $r
 }
-set rg [bsw_row G BT VG [expr {[lindex $rc 3] + 8.6}]]
-set ra [bsw_row E CT VE [expr {[lindex $rg 3] + 10.5}]]
+# a switch row reaches this far below its centre; the E row sits 2.5 um further up so that the
+# two deep n-well pockets keep their 6.3 um
+set BLO [expr {$XFER_W / 2.0 + 0.92 + 0.6 + 8 * $TP + 0.5}]
+set rg [bsw_row G BT VG [expr {[lindex $rc 3] + $BLO + 0.6}]]
+set ra [bsw_row E CT VE [expr {[lindex $rg 3] + $BLO + 2.5}]]
 set ytop_s [lindex $ra 3]
 set xend_s [expr {[dict get $spx PH1] + 1.0}]
 foreach n $SPINE {
