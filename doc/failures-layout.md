@@ -25,3 +25,14 @@
   Cause: not yet shown by a run; the bootstrap nodes lost their estimated loads (Cw_t 8 fF,
   Cw_g 3 fF, Cw_bt 3 fF) and extraction gives them 11 to 15 fF.
   Fix: none in the schematic; the sign-off configurations simulate the extracted core.
+- Symptom: core_accuracy missed at fast, 0.5 mA, VIN 1.8 V on the extracted core: 138.4 mV
+  (VOUT 0.869 to 0.938 V); the other 11 points of the row gave 7.1 to 22.7 mV
+  (`signoff run signoff/ldo_core.toml`, commit 07249bd, extracted ldo_core).
+  Cause: not yet shown by a run. The pump bench on the same extracted core gives
+  vos_hi_v = -0.069 V at fast and -0.066 V at typical, VIN 1.8 V with VE at 1.70 V (against -0.0004 V
+  on the schematic with estimated loads, commit cfde985), and g_sc 12.5 uS against 5.1 uS; so the
+  pump loses about 70 mV more at the top of VE than the divider's 0.031*VIN allows for, and VE
+  cannot turn the pass device down at light load. Extraction puts 90 fF from each CT to VSS
+  (the shield and C's bottom plate over substrate, against 65 fF estimated) and 27 to 30 fF on M
+  and BT.
+  Fix: not yet.

@@ -118,6 +118,38 @@ smaller pass device. Sizing W and A together is open and listed in signoff/pendi
 The oxide bound holds with room: at VIN 1.8 V the largest Vsg with VE on its clamp is
 1.8 − 0.1 − V_OS,bottom, and V_OS,bottom is about +0.05 V there.
 
+## Drawn core
+
+`make layout` runs layout/ldo_core.tcl in Magic with the kit's generators and writes
+build/layout/ldo_core.gds; `make layout-png` redraws doc/ldo_core.png.
+
+- Buckets: 32 units of 27.2 um (two per 3 pF bucket) in 4 rows of 8, in a ring of 28 dummy units
+  whose plates are tied to VSS. Slice k has C at (row 0, column k) and (3, 7-k), B at (1, k) and
+  (2, 7-k): each bucket's two units are point-symmetric about the array's centre. Each B unit's
+  bottom plate lies over a metal2 shield tied to its slice's CT.
+- Plates reach metal2 tracks in the channel right of each column; a 24-track metal3 channel across
+  the middle joins each slice's upper and lower units.
+- Slices: one cell, placed above its column eight times: a row of sample switches and the
+  inverter, and a row for each bootstrapped switch with XMS in its own deep n-well pocket (the
+  kit's ring, tapped to VIN; p-well tapped to S) and the bootstrap MIM over the row. A metal3
+  spine joins the rows; VSS, VG, VIN, VE, VSS and VR, VAIN run as metal4 buses across the top.
+- Pass device: one row of 208 fingers, sources to a VIN strap, drains to a VOUT strap, gates to a
+  metal2 strap, n-well ring on VIN; XMOFF beside it.
+- 590 x 291 um (ldo_core.area_um2 = 1.7149e5, `signoff run signoff/ldo_core.toml` on commit
+  07249bd). The column pitch (56 um) is set by the slice, not by the 29 um units.
+
+A size change: edit the constants at the top of the script and the same size in
+ip/ldo_core.spice (LVS compares them within 1%), then `make layout` and
+`signoff run signoff/ldo_core.toml --only drc,lvs,pex`. Row widths, the spine, the column pitch and
+the switch-row spacing follow the sizes. PASS_NF stays even (source stripes at both ends); XMP's
+ad, as, pd, ps in the schematic are for 208 stripes of 0.29 um and change with it. UNIT is at most
+30 um.
+
+Extraction (Magic, parasitics "c"): the deep n-well pockets become linear capacitance only,
+120 aF/um2 from deep n-well to substrate and from p-well to deep n-well; no diode is extracted.
+Magic also puts 65 fF between the plates of each 27.2 um MIM unit (metal4 over metal3 counted
+through the capm), on top of the MIM device itself.
+
 ## Deviations from the plan
 
 | item | plan | here | reason |
