@@ -136,7 +136,7 @@ build/layout/ldo_core.gds; `make layout-png` redraws doc/ldo_core.png.
 - Pass device: one row of 208 fingers, sources to a VIN strap, drains to a VOUT strap, gates to a
   metal2 strap, n-well ring on VIN; XMOFF beside it.
 - 590 x 291 um (ldo_core.area_um2 = 1.7149e5, `signoff run signoff/ldo_core.toml` on commit
-  07249bd). The column pitch (56 um) is set by the slice, not by the 29 um units.
+  07249bd; the same GDS on 422e99a). The column pitch (56 um) is set by the slice, not by the 29 um units.
 
 A size change: edit the constants at the top of the script and the same size in
 ip/ldo_core.spice (LVS compares them within 1%), then `make layout` and
