@@ -1,86 +1,106 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation, before any simulation. Each
-finding below held for the plan. The project's own record of the runs that show each fix is
-``docs/review.md``.
+The plan was reviewed twice by reading and hand calculation, before any simulation (R1 to R9,
+then S1 to S3). The corners were then reviewed on the schematic (C1 to C5). Each row gives the
+failing case, its severity, the fix, the run that covers it and what that run showed. Unless a
+row says otherwise, the figures are from the whole ``signoff run signoff/ldo.toml`` of the
+clean-clone CI run on commit 47e83ad (schematic).
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 40 8 30 16
+   :widths: 5 26 7 22 20 20
 
    * - #
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - What the run showed
    * - R1
      - Transfer-switch p-wells tied to VE or VG forward-bias while the slice samples VR, so VE
        clamps near VR + 0.6 V above VIN of about 1.4 V.
      - high
      - p-well and bootstrap reference on the bucket side of each switch
-     - pump bench (pwell_fwd_max_v, oxide_max_v); accuracy at VIN 1.8 V
+     - pump bench (pump_pwell_forward, pump_oxide), VE swept 0.2 V to VIN − 0.1 V; accuracy at
+       VIN 1.8 V
+     - worst p-well forward bias 0.233 V (fast, 1.8 V; limit 0.35 V), worst oxide 1.707 V
+       (slow, 1.8 V; limit 1.8 V); accuracy 10.3 mV at VIN 1.8 V
    * - R2
-     - The Miller capacitor had no block that held both VE and VOUT; the loop would oscillate.
+     - The Miller capacitor had no block that held both VE and VOUT, so the loop would oscillate.
      - high
      - C_c inside ``ota`` between OUT and a CC pin tied to VOUT
-     - pm rows
+     - pm_light, pm_heavy
+     - 58.5° light and 84.8° heavy at the worst corner (sf_hot, 1.8 V)
    * - R3
-     - The switched load of entering slices cuts the OTA's gain, and a model fed the unloaded gain
-       is 2.4 times optimistic on load regulation.
+     - The switched load of entering slices cuts the OTA's gain, and a model fed the unloaded
+       gain is 2.4 times optimistic on load regulation.
      - medium
-     - gain budgeted into the switched load; g_sc measured on the pump
-     - ota_gain (loaded and unloaded), pump (gsc_us)
+     - gain budgeted into the switched load, g_sc measured on the pump
+     - ota_loaded_gain (ota_gain bench, 330 kohm load); pump bench gsc_us
+     - 46.1 dB at slow (budget 46 dB); g_sc 4.9 to 6.3 uS over the corners
    * - R4
-     - Phase margin at 0.5 mA: the second pole sits near 2.7 MHz and the refresh zero at 1.6 MHz
-       inside the planned crossover.
+     - Phase margin at 0.5 mA, with the second pole near 2.7 MHz and the refresh zero at
+       1.6 MHz inside the planned crossover.
      - high
      - crossover at most 1.5 MHz, alpha at least 0.45
-     - pm_light at every corner
+     - pm_light at every corner and both VIN
+     - 58.5° to 74.2°, crossover 1.06 to 2.29 MHz (the nulling resistor carries the margin
+       above 1.5 MHz at VIN 1.8 V); alpha below 0.45 at fast and fs_cold, see C1
    * - R5
-     - HOLD putting all eight slices in transfer raises alpha and hides the refresh lag, so the pm
-       bench reads high.
+     - HOLD putting all eight slices in transfer raises alpha and hides the refresh lag, so the
+       pm bench reads high.
      - medium
      - HOLD gates the clock and every slice keeps its phase
-     - pm (transfer_slices_held, alpha), phase_gen (hold_moves)
+     - pm_held_slices, phase_hold
+     - 4 slices in transfer while held (typical, 1.1 V); no phase edge under HOLD at any corner
    * - R6
      - An overload that pins VE at 0 V gives Vsg of 1.83 to 1.87 V at VIN 1.8 V, slow, 0 C.
      - high
      - OTA output clamped to 0.1 V and VR − 1.8·A kept within the oxide margin
-     - gate_drive_limit with the 15 mA pulse; short_gate_drive
+     - gate_drive_limit (15 mA pulse closes the regulation run); short_gate_drive
+     - 0.917 V with the pulse (slow, 1.1 V) and 1.639 V with VOUT shorted (slow, 1.8 V), limit
+       1.8 V
    * - R7
-     - A plain Johnson counter has an illegal eight-state cycle that no bench starting from EN low
-       would see.
+     - A plain Johnson counter has an illegal eight-state cycle that no bench starting from EN
+       low would see.
      - medium
      - self-correcting counter, D1 = Q0·(Q1 + ¬Q3)
-     - phase_gen_illegal (recover_clocks); planted fault johnson_plain
+     - phase_recovery (counter started in an illegal state); planted fault johnson_plain
+     - legal sequence after 5 clocks at every corner (limit 8); the plain counter fails the row
    * - R8
-     - A slow-ramp start-up timed from the ramp's start cannot pass, and a short ramp hides the case.
+     - A slow-ramp start-up timed from the ramp's start cannot pass, and a short ramp hides the
+       case.
      - medium
      - 5 us ramp timed from VIN crossing 1.1 V
-     - ota_startup, ref_startup
+     - ota_startup, reference_startup; planted fault ota_startup_open
+     - OTA 0.32 us and reference 1.12 us at slow, 1.1 V (limit 2 us); the fault is caught
    * - R9
      - Deck lengths could not hold the sequences, and the CI time rested on no count.
      - medium
-     - deck lengths from their sequences; CPU time measured before budgeting
-     - ``docs/ci-time.md``
+     - deck lengths from their sequences, CPU time measured before budgeting
+     - ``doc/ci-time.md``
+     - regulation 11.5 us, pm 13 us, steady 4.5 us; CI 32 to 37 minutes on 8 cores
    * - S1
-     - The 15 mA overload pulse never drives VE to its clamp, so gate_drive_limit cannot catch an
-       oxide violation.
+     - The 15 mA overload pulse never drives VE to its clamp, so gate_drive_limit cannot catch
+       an oxide violation.
      - high
      - a bench in which a kit nfet holds VOUT near 0 V for 1.5 us at VIN 1.8 V
      - short_gate_drive at every corner
+     - 1.582 to 1.639 V (limit 1.8 V)
    * - S2
      - The pump's switched load current g_sc·(VE − VR) becomes a large input error at high VIN
        and light load, where no mismatch row looks.
      - high
-     - larger OTA gm (recycling folded cascode); B's bottom plate over a shield on C's top; the
-       divider's ratio carries the pump's remaining loss, so VE stays inside the OTA's linear
-       range at fast, VIN 1.8 V, 0.5 mA
-     - pump (gsc_us, vos_hi_v); accuracy at VIN 1.8 V; accuracy_mismatch_high_vin (30 samples at
-       fast, 1.8 V, 0.5 mA)
+     - larger OTA gm (recycling folded cascode), B's bottom plate over a shield on C's top,
+       and the divider's ratio carries the pump's remaining loss
+     - accuracy at VIN 1.8 V; accuracy_mismatch_high_vin (30 samples at fast, 70 C, 1.8 V,
+       0.5 mA); pump bench vos_hi_v
+     - accuracy 10.3 mV, worst mismatch sample 13.6 mV (limit 24 mV); delivered V_OS at
+       VE = VIN − 0.1 V within 5 mV of the law at every corner
    * - S3
      - With VE resting low while disabled, VOUT overshoots to about 1.4 V at enable.
      - high
      - the OTA pulls VE to VIN while EN is low
-     - enable_overshoot at VIN 1.8 V, 0.5 mA, every corner
+     - enable_overshoot at every corner, VIN 1.8 V, 0.5 mA
+     - 8.3 to 11.3 mV above 0.8 V (limit 24 mV)

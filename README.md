@@ -16,7 +16,7 @@ restores gate drive at low VIN. Every block is hand-written SPICE on sky130A tra
 | block | what it is |
 |---|---|
 | ota | self-biased recycling folded cascode, NMOS input, low output clamp, Miller capacitor to VOUT with a bypassed nulling resistor |
-| offset_ref | VR from an nfet_01v8 threshold, VAIN from a res_high_po divider, start-up; A = 0.075, and the divider adds the pump's loss k = 0.031 (docs/design.md) |
+| offset_ref | VR from an nfet_01v8 threshold, VAIN from a res_high_po divider, start-up; A = 0.075, and the divider adds the pump's loss k = 0.031 (doc/design.md) |
 | offset_pump | eight interleaved slices of two 3 pF MIM buckets, bootstrapped deep n-well switches |
 | phase_gen | self-correcting Johnson counter, per-slice non-overlap, HOLD clock gate |
 | pass_pfet | pfet_01v8_lvt, L 0.35 um, W 1040 um in 208 fingers |
@@ -94,4 +94,4 @@ corners and the chosen A.
 | scripts/ | the loop-gain Fourier step and the window table |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | own tests, planted faults |
-| docs/ | design notes, review table, failures, CI time |
+| doc/ | design notes, design review, failures, CI time |

@@ -119,6 +119,13 @@ smaller pass device. Sizing W and A together is open and listed in signoff/pendi
 The oxide bound holds with room: at VIN 1.8 V the largest Vsg with VE on its clamp is
 1.8 − 0.1 − V_OS,bottom, and V_OS,bottom is about +0.05 V there.
 
+## Logic
+
+The phase generator is specified at transistor level, and it is judged by its own benches
+(phase_gen for the gaps and HOLD, phase_gen_illegal for the recovery of the counter). The
+regulator has no synthesised logic, so it has no RTL model, reset test or OpenROAD flow. Those
+come with the trim of the offset slope, which is the first digital block.
+
 ## Deviations from the plan
 
 | item | plan | here | reason |
