@@ -150,6 +150,13 @@ Extraction (Magic, parasitics "c"): the deep n-well pockets become linear capaci
 Magic also puts 65 fF between the plates of each 27.2 um MIM unit (metal4 over metal3 counted
 through the capm), on top of the MIM device itself.
 
+## Logic
+
+The phase generator is specified at transistor level, and it is judged by its own benches
+(phase_gen for the gaps and HOLD, phase_gen_illegal for the recovery of the counter). The
+regulator has no synthesised logic, so it has no RTL model, reset test or OpenROAD flow. Those
+come with the trim of the offset slope, which is the first digital block.
+
 ## Deviations from the plan
 
 | item | plan | here | reason |
