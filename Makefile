@@ -2,7 +2,7 @@ CONFIG ?= signoff/ldo.toml
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: sim window test signoff lock clean
+.PHONY: sim window test signoff lock clean crossings $(CROSS_BENCHES:%=cross-%)
 
 # regulation bench at one corner, figures printed
 sim:
@@ -15,6 +15,30 @@ window:
 # own tests: measurement scripts and planted-fault patches
 test:
 	$(PYTHON) -m pytest -q tests
+
+# CROSSINGS OUTSIDE THE LOCKED CORNERS
+# Runs of one bench share signoff's run folder, so each bench walks its corners in turn;
+# `make -j3 crossings` runs three benches at once. Figures go to build/crossings/BENCH.log.
+CROSS_CONFIG = benches/crossings.toml
+CROSS_CORNERS = ss_cold ff_hot ss_rc_low ff_rc_high fs_hot sf_cold
+CROSS_BENCHES = ota_gain ota_startup ref_startup pump phase_gen phase_gen_illegal window steady
+
+crossings: $(CROSS_BENCHES:%=cross-%)
+
+$(CROSS_BENCHES:%=cross-%): cross-%:
+	mkdir -p build/crossings
+	rm -f build/crossings/$*.log
+	for corner in $(CROSS_CORNERS); do \
+	  if [ $* = steady ]; then \
+	    for load in 0.5m 5m; do \
+	      echo "== $* $$corner iload=$$load" >> build/crossings/$*.log; \
+	      signoff sim $(CROSS_CONFIG) $* --corner $$corner --samples 0 --at iload=$$load >> build/crossings/$*.log 2>&1 || echo "== run failed" >> build/crossings/$*.log; \
+	    done; \
+	  else \
+	    echo "== $* $$corner" >> build/crossings/$*.log; \
+	    signoff sim $(CROSS_CONFIG) $* --corner $$corner --samples 0 >> build/crossings/$*.log 2>&1 || echo "== run failed" >> build/crossings/$*.log; \
+	  fi; \
+	done
 
 signoff:
 	signoff run $(CONFIG)
