@@ -19,8 +19,8 @@ XM1 X1 A VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMX X1 X1 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4 ad=2.32 as=2.32 pd=10.32 ps=14.32 $ takes the other 0.8 uA
 XM2 N2 X1 VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=2 nf=6 ad=3.48 as=3.48 pd=15.48 ps=19.48 $ 1.5x MX, 1.35x at its lower drain voltage
 XMC2 P X1 N2 VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32 $ gate X1, lvt, wide: holds M2 drain at 0.10-0.13 V whatever VIN
-XRA A T VSS sky130_fd_pr__res_high_po w=0.35 l=121.2 $ with MPD's current, VR = 0.6 VA = 0.41 V typical (A = 0.23)
-XRB T VSS VSS sky130_fd_pr__res_high_po w=0.35 l=178.8 $ RA + RB kept at 300 um: same loop current
+XRA A T VSS sky130_fd_pr__res_high_po w=0.35 l=249.1 $ with MPD's current, VR = 0.21 VA = 0.135 V typical (A = 0.075)
+XRB T VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50.9 $ RA + RB kept at 300 um: same loop current
 
 * START-UP
 XMSUP S ENB SU VIN sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small: little kick from ENB onto S
@@ -45,8 +45,8 @@ XMOFFVR VR ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.5
 
 * VAIN DIVIDER AND BUFFER
 XMSW VT ENB VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16 $ < 0.2% of the divider
-XRTOP VT TA VSS sky130_fd_pr__res_high_po w=0.35 l=335.9 $ 445 kohm in all: 4 uA at 1.8 V
-XRBOT TA VSS VSS sky130_fd_pr__res_high_po w=0.35 l=121.8 $ ratio 0.261 = A + the pump's loss 0.031, with heads, switch and buffer
+XRTOP VT TA VSS sky130_fd_pr__res_high_po w=0.35 l=407.65 $ 445 kohm in all: 4 uA at 1.8 V
+XRBOT TA VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50.05 $ ratio 0.106 = A + the pump's loss 0.031, with heads, switch and buffer
 XMPD2 D2 P VIN VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.15 uA into the tap
 XMPS NS P VIN VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twin of MPD2
 XMNS NS NS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W 4: weak inversion
