@@ -15,3 +15,14 @@
   every run of a bench to build/signoff/CONFIG.sim.BENCH and empties it first, so two runs of the
   same bench at once would overwrite each other's deck and log. Fix: the crossings target runs
   the corners of one bench in turn and only different benches in parallel.
+- **A sweep in one `signoff sim` runs in parallel.** Symptom: `--at vdd=1.1,1.8` on two benches
+  at once put five ngspice runs on the machine, over the budget of three. Cause: `signoff sim`
+  runs every corner, VIN and sample of one call at once unless told otherwise. Fix: give each
+  call `-j 1`, or one value a call, and count the values when planning parallel runs.
+- **Smaller pass device loses turn-down at fs_cold.** Symptom: with a 320 um pass device and
+  A = 0.23 (VR 0.41 V), the regulation bench at fs_cold, VIN 1.1 V ends at 1.04 V after the load
+  steps back to 0.5 mA (accuracy 246 mV, load regulation 4.8 mV/mA; commit 58aa43f, schematic).
+  Cause: the window rule takes the pump's loss as 0.031·VIN, measured at VR 0.135 V. At VR 0.41 V
+  the pump bench delivers −0.27 V at VE 1.0 V, not −0.16 V, so light load needs VE above the
+  OTA's linear top. Fix: today's point kept (doc/window-sizing.md). A new A must come from the
+  pump's delivered offset at that VR, not from the loss fitted at another.
