@@ -43,5 +43,27 @@ while k < 8
   let k = k + 1
 end
 echo "transfer_slices_held = $&held"
+
+* drift of the delivered offset while held: 200 ns means (a pump period, which removes the
+* switching spikes) against the first one, 0.1 us after each hold edge
+let vos = v(xldo.vg) - v(xldo.ve)
+let drift = 0
+foreach edge 3.5u 9.5u
+  let t0 = $edge + 0.1u
+  let t1 = t0 + 0.2u
+  meas tran vos_ref avg vos from=$&t0 to=$&t1
+  let k = 1
+  while k < 16
+    let ta = t0 + k * 0.2u
+    let tb = ta + 0.2u
+    meas tran vos_w avg vos from=$&ta to=$&tb
+    if abs(vos_w - vos_ref) > drift
+      let drift = abs(vos_w - vos_ref)
+    end
+    let k = k + 1
+  end
+end
+let held_drift_mv = 1e3 * drift
+echo "held_drift_mv = $&held_drift_mv"
 .endc
 .end

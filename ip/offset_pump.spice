@@ -20,7 +20,9 @@ XMB0 BT ONB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 XMPT T G VIN T sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ recharges CB, well rides T; L 1 for low leakage while HOLD keeps the switch on
 XMG1 G VIN X VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode keeps G-X oxide within VIN; L 0.5 for low leakage
 XMG0 X ONB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPY Y ON VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ holds the top switch off
+XMPY Y ON VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.55 l=1 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ holds the top switch off
+* XMPY's off current reaches S through XMY and XMBS while the switch is on. At L 0.35 it was
+* 35 nA a switch at fast, 70 C, and emptied the held slices into VG; at L 1 it is below 1 nA.
 
 * on phase: cap between S and G
 XMBS BT G S VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -81,7 +83,7 @@ XS6 VIN VSS VE VG VR VAIN PH1_6 PH2_6 pump_slice
 XS7 VIN VSS VE VG VR VAIN PH1_7 PH2_7 pump_slice
 
 * disabled: pass gate to VIN
-XMOFF VG EN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the pass device off in < 1 us
+XMOFF VG EN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the pass device off in < 1 us; L 1: 72 nA into VG at fast with L 0.35, 1.6 nA now
 
 * wire loads
 Cw_ve VE VSS 40f $ wire load est., 8-slice bus

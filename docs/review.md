@@ -22,9 +22,16 @@ from the schematic (no block is drawn yet), from the run named in the table.
 All figures are from the whole `signoff run signoff/ldo.toml` of the clean-clone CI run on commit
 47e83ad (schematic).
 
-The held pump's α, printed by the pm bench, is 0.80 to 0.85 at typical, slow and sf_hot but
-0.30 to 0.36 at fs_cold and 0.09 to 0.12 at fast, against the plan's 0.45. Both are corners
-with fast nfets, which points at the held switches' bootstrapped gates leaking away through the
-nfet discharge path while HOLD keeps them on; no run has shown that cause yet. Either way the held
-path there is not the running pump's. The pm rows are met at those corners, but the held loop there is not the running loop;
-the running loop's margin with the refresh lag waits for the model (`signoff/pending`).
+On commit 47e83ad the held pump's α, printed by the pm bench, was 0.80 to 0.85 at typical, slow
+and sf_hot but 0.30 to 0.36 at fs_cold and 0.09 to 0.12 at fast. The held slices were losing their
+offset: two lvt pfets at L 0.35 with Vgs 0, the bootstrap's top-switch hold-off device (35 nA a
+switch at fast, 70 C, through the on bootstrap into B's top) and the disable pull-up on VG (72 nA),
+charged VG, and the loop ramped VE down to make up for it (held-pump runs of the offset pump
+alone at fast, VIN 1.8 V, schematic, device currents read from the run). VG − VE then drifted
+by up to 261 mV over a held interval, and that ramp, not the divider, made the small α: taken
+out by a straight-line fit, the same probe data at fast, 1.8 V give α = 0.81. Both devices are
+now L 1. The pm bench prints the drift as `held_drift_mv`; `held_alpha` and `held_offset_drift`
+hold α ≥ 0.45 and the drift ≤ 5 mV at every corner and both VIN: α 0.78 to 0.85, drift 0.40 to
+1.89 mV, pm_light 58.5 to 74.2° (`signoff sim signoff/ldo.toml pm`, every corner, VIN 1.1 and
+1.8 V, schematic, on the commit that made the change). The running loop's margin with the
+refresh lag still waits for the model (`signoff/pending`).
