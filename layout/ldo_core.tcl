@@ -188,7 +188,7 @@ proc bsw_devs {p S D} {
         [list $p.G link] [list $p.Y link] [list VIN link] \
         [list ${p}XMTG p 1 0.35 $p.Y $p.T $p.G $p.T] \
         [list ${p}XMPT p 1 1 $p.G VIN $p.T $p.T] \
-        [list ${p}XMPY p 0.55 0.35 PH2 VIN $p.Y VIN]]
+        [list ${p}XMPY p 0.55 1 PH2 VIN $p.Y VIN]]
 }
 # width of a row, as row steps through it
 proc row_width {devs} {
@@ -452,7 +452,7 @@ label_on VOUT m3 [expr {$xr + 2.5}] [expr {($yout1 + $yout2) / 2.0}]
 
 # XMOFF beside the pass device: EN on its gate track
 set xvin_off [expr {$xmoff0 + 7.0}]
-set rm [row $xmoff0 [expr {$ypass - 8.0}] [list [list XMOFF p 2 0.35 EN VIN VG VIN]] {EN} {VIN VG} {} [dict create VIN $xvin_off VG $xvg]]
+set rm [row $xmoff0 [expr {$ypass - 8.0}] [list [list XMOFF p 2 1 EN VIN VG VIN]] {EN} {VIN VG} {} [dict create VIN $xvin_off VG $xvg]]
 set trm [lindex $rm 1]
 V3 $xvg [dict get $trm "d VG"]
 P m4 [expr {$xvg - 0.5}] [dict get $trm "d VG"] [expr {$xvg + 0.5}] $yg
