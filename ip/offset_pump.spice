@@ -2,7 +2,7 @@
 * S is the bucket side: the main switch's p-well and the bootstrap reference sit there, because
 * that node is the lower one while the slice samples, so no junction forward-biases when VE or
 * VG is high. In transfer the gate rides about 0.85*VIN above S, so every oxide stays within VIN.
-.subckt pump_bsw VIN VSS ON ONB S D
+.subckt pump_bsw VIN VSS ON ONB S D ltg=0.35
 * main switch, deep n-well
 XMS D G S S sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ~400 ohm at Vgs 1 V, 4 slices in parallel
 * The kit's pw2dn and ps2dn diode models stall the transient solver once the p-well sits within
@@ -26,7 +26,7 @@ XMPY Y ON VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.55 l=1 ad=0.16 as=0.16 pd=1.68
 
 * on phase: cap between S and G
 XMBS BT G S VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMTG G Y T T sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTG G Y T T sky130_fd_pr__pfet_01v8_lvt w=1 l={ltg} ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets how fast G rises
 XMY Y G BT VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeps the top switch on as BT rises
 XMY2 Y ON BT VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ start kick while BT is low
 
@@ -61,7 +61,11 @@ XM1B BT PH1 VAIN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3
 XINVP ONB PH2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XINVN ONB PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSWE VIN VSS PH2 ONB CT VE pump_bsw
-XSWG VIN VSS PH2 ONB BT VG pump_bsw
+* VG's switch closes about 0.8 ns after VE's (it closed 0.3 ns before), so that VE, not VG, lifts
+* an entering slice's chain and its parasitics from the sample levels: VG lent 36 fC and dipped
+* 8 mV at each entry before. A longer delay lets B's top float above a lagging VG after a fast
+* VE step and forward-biases this switch's p-well (0.41 V at L 1, pump bench, fast, VIN 1.8 V).
+XSWG VIN VSS PH2 ONB BT VG pump_bsw ltg=0.7 $ XMTG at L 0.7 delays the gate
 
 * wire loads
 Cw_ct CT VSS 5f $ wire load est.

@@ -17,3 +17,26 @@
   also cost the light-load margin about 2 deg at fast, VIN 1.8 V.
   Fix: the circuit, not the analysis: the drift row (held_offset_drift, 5 mV) now guards the
   held state, and α and the margin read true once it is met.
+- Symptom: ripple 4.63 mV at fs_cold, VIN 1.1 V, 5 mA (5 mV row), a 40 MHz tone from an 8 mV
+  dip of VG at every slice entry.
+  Cause: an entering slice's two transfer switches closed together (VG's 0.3 ns first), and the
+  slice's 1.5 pF chain tied both ends, so VG lent about half of the 75 fC that lifts the chain's
+  parasitics (C's plate and B's shield on CT, M, BT, junctions) from the sample levels by
+  VE − VR: 36 fC in the first 10 ns, repaid from VE over the next 15 ns (pump alone at fs_cold,
+  VIN 1.1 V, VE held by 23 pF, 0 V probes in series with one slice's switches). With ideal gate
+  drives the dip was the same, so the bootstrap's own charge is not the cause.
+  Fix: the VG-side switch's XMTG at L 0.7 (was 0.35), so VG's switch closes about 0.8 ns after
+  VE's and VE lifts the chain: ripple 1.77 mV there.
+- Symptom: with that XMTG at L 2 (ripple 0.28 mV at fs_cold, VIN 1.1 V), the pump bench's p-well
+  forward bias reached 0.48 V at fast, VIN 1.8 V (row 0.35 V); 0.41 V at L 1.
+  Cause: while VG's switch is open, B's top floats with the chain; right after the bench's
+  1.5 V VE step in 10 ns VG lags VE by about (1 − α)·ΔVE, and B's top rises above VG, which
+  forward-biases the switch's p-well (tied to B's top) to its drain on VG.
+  Fix: L 0.7, 0.283 V worst over the corners. A longer delay needs a clamp or a slower VE edge
+  to be argued first.
+- Symptom: device currents read with @m[id] showed VE's and VG's switches both feeding an
+  entering slice with 107 fC over a transfer.
+  Cause: not settled; the VG-side switch runs with drain and source swapped, and [id] then
+  seems not to be the drain terminal's current.
+  Fix: 0 V sources in series with the switches in the diagnostic deck: VG lends 36 fC and takes
+  it back.
