@@ -61,11 +61,12 @@ XM1B BT PH1 VAIN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3
 XINVP ONB PH2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XINVN ONB PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSWE VIN VSS PH2 ONB CT VE pump_bsw
-* VG's switch closes about 0.8 ns after VE's (it closed 0.3 ns before), so that VE, not VG, lifts
+* VG's switch closes about 0.3 ns after VE's (it closed 0.3 ns before), so that VE lifts more of
 * an entering slice's chain and its parasitics from the sample levels: VG lent 36 fC and dipped
-* 8 mV at each entry before. A longer delay lets B's top float above a lagging VG after a fast
-* VE step and forward-biases this switch's p-well (0.41 V at L 1, pump bench, fast, VIN 1.8 V).
-XSWG VIN VSS PH2 ONB BT VG pump_bsw ltg=0.7 $ XMTG at L 0.7 delays the gate
+* 8 mV at each entry before. A longer delay cuts the dip further but lets B's top float above
+* a lagging VG after a fast VE step, forward-biasing this switch's p-well (0.41 V at L 1, pump
+* bench, fast, VIN 1.8 V), and at L 0.7 the ripple at fs_cold, VIN 1.8 V rose to 4.3 mV.
+XSWG VIN VSS PH2 ONB BT VG pump_bsw ltg=0.5 $ XMTG at L 0.5 delays the gate
 
 * wire loads
 Cw_ct CT VSS 5f $ wire load est.

@@ -25,15 +25,18 @@
   VE − VR: 36 fC in the first 10 ns, repaid from VE over the next 15 ns (pump alone at fs_cold,
   VIN 1.1 V, VE held by 23 pF, 0 V probes in series with one slice's switches). With ideal gate
   drives the dip was the same, so the bootstrap's own charge is not the cause.
-  Fix: the VG-side switch's XMTG at L 0.7 (was 0.35), so VG's switch closes about 0.8 ns after
-  VE's and VE lifts the chain: ripple 1.77 mV there.
+  Fix: the VG-side switch's XMTG at L 0.5 (was 0.35), so VG's switch closes about 0.3 ns after
+  VE's and VE lifts more of the chain: ripple 3.30 mV there, 2.71 mV at fs_cold, 1.8 V and
+  2.50 mV at fast, 1.8 V (regulation bench, schematic).
 - Symptom: with that XMTG at L 2 (ripple 0.28 mV at fs_cold, VIN 1.1 V), the pump bench's p-well
   forward bias reached 0.48 V at fast, VIN 1.8 V (row 0.35 V); 0.41 V at L 1.
   Cause: while VG's switch is open, B's top floats with the chain; right after the bench's
   1.5 V VE step in 10 ns VG lags VE by about (1 − α)·ΔVE, and B's top rises above VG, which
   forward-biases the switch's p-well (tied to B's top) to its drain on VG.
-  Fix: L 0.7, 0.283 V worst over the corners. A longer delay needs a clamp or a slower VE edge
-  to be argued first.
+  Fix: L 0.5 (0.218 V at fast, 1.8 V). L 0.7 met the row (0.283 V) and gave 1.77 mV at
+  fs_cold, 1.1 V, but 4.28 mV at fs_cold, 1.8 V, where the kick then changed from slice to
+  slice: a gate delay close to the chain's lift time is not robust. A longer delay needs a
+  clamp on B's top first.
 - Symptom: device currents read with @m[id] showed VE's and VG's switches both feeding an
   entering slice with 107 fC over a transfer.
   Cause: not settled; the VG-side switch runs with drain and source swapped, and [id] then
