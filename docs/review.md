@@ -33,5 +33,5 @@ out by a straight-line fit, the same probe data at fast, 1.8 V give α = 0.81. B
 now L 1. The pm bench prints the drift as `held_drift_mv`; `held_alpha` and `held_offset_drift`
 hold α ≥ 0.45 and the drift ≤ 5 mV at every corner and both VIN: α 0.78 to 0.85, drift 0.40 to
 1.89 mV, pm_light 58.5 to 74.2° (`signoff sim signoff/ldo.toml pm`, every corner, VIN 1.1 and
-1.8 V, schematic, on the commit that made the change). The running loop's margin with the
+1.8 V, schematic, on commit 31ca01e). The running loop's margin with the
 refresh lag still waits for the model (`signoff/pending`).
