@@ -2,7 +2,7 @@
 * S is the bucket side: the main switch's p-well and the bootstrap reference sit there, because
 * that node is the lower one while the slice samples, so no junction forward-biases when VE or
 * VG is high. In transfer the gate rides about 0.85*VIN above S, so every oxide stays within VIN.
-.subckt pump_bsw VIN VSS ON ONB S D
+.subckt pump_bsw VIN VSS ON ONB S D ltg=0.35
 * main switch, deep n-well
 * The p-well and deep n-well junctions come from the drawn pocket after extraction; the
 * switch's own drain junction (ad, pd) models the p-well to channel diode that could forward-bias.
@@ -22,7 +22,7 @@ XMPY Y ON VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.55 l=1 ad=0.16 as=0.16 pd=1.68
 
 * on phase: cap between S and G
 XMBS BT G S VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMTG G Y T T sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTG G Y T T sky130_fd_pr__pfet_01v8_lvt w=1 l={ltg} ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets how fast G rises
 XMY Y G BT VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeps the top switch on as BT rises
 XMY2 Y ON BT VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ start kick while BT is low
 .ends pump_bsw
@@ -54,7 +54,13 @@ XM1B BT PH1 VAIN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3
 XINVP ONB PH2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XINVN ONB PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSWE VIN VSS PH2 ONB CT VE pump_bsw
-XSWG VIN VSS PH2 ONB BT VG pump_bsw
+* VG's switch closes about 0.3 ns after VE's (it closed 0.3 ns before), so that VE lifts more of
+* an entering slice's chain and its parasitics from the sample levels: VG lent 36 fC and dipped
+* 8 mV at each entry before. A longer delay cuts the dip further but lets B's top float above
+* a lagging VG after a fast VE step, forward-biasing this switch's p-well (0.41 V at L 1, pump
+* bench, fast, VIN 1.8 V), and at L 0.7 the ripple at fs_cold, VIN 1.8 V rose to 4.3 mV.
+XSWG VIN VSS PH2 ONB BT VG pump_bsw ltg=0.5 $ XMTG at L 0.5 delays the gate
+
 .ends pump_slice
 
 * DRAWN CORE: EIGHT-PHASE OFFSET PUMP AND PASS DEVICE

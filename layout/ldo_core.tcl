@@ -11,6 +11,8 @@ set SAMP_W    1.5    ;# sample switches XM1C, XM1M, XM1B
 set SAMP_L    0.15
 set XFER_W    3.0    ;# transfer switch XMS
 set XFER_L    0.15
+set TG_L_E    0.35   ;# bootstrap transfer pfet XMTG, VE side
+set TG_L_G    0.5    ;# and VG side: its gate rises later, so VE lifts an entering slice first
 set CB_W      6.0    ;# bootstrap MIM side, um
 
 # PITCHES
@@ -176,7 +178,7 @@ edit
 set SPINE {CT M BT VIN VE VSS VG VR VAIN ONB PH2 PH1}
 
 proc bsw_devs {p S D} {
-    global XFER_W XFER_L
+    global XFER_W XFER_L TG_L_E TG_L_G
     return [list \
         [list ${p}XMS nx $XFER_W $XFER_L $p.G $S $D $S] \
         [list ${p}XMBS n 0.5 0.15 $p.G $S $p.BT VSS] \
@@ -186,7 +188,7 @@ proc bsw_devs {p S D} {
         [list ${p}XMG0 n 0.5 0.15 ONB VSS $p.X VSS] \
         [list ${p}XMG1 n 0.5 0.5 VIN $p.X $p.G VSS] \
         [list $p.G link] [list $p.Y link] [list VIN link] \
-        [list ${p}XMTG p 1 0.35 $p.Y $p.T $p.G $p.T] \
+        [list ${p}XMTG p 1 [expr {$D eq "VG" ? $TG_L_G : $TG_L_E}] $p.Y $p.T $p.G $p.T] \
         [list ${p}XMPT p 1 1 $p.G VIN $p.T $p.T] \
         [list ${p}XMPY p 0.55 1 PH2 VIN $p.Y VIN]]
 }
