@@ -20,7 +20,7 @@ figures go to `build/crossings/BENCH.log`.
 Every figure below is from the schematic, from `make -j3 crossings` on commit 7b99c84
 (pass device 1040 um, A = 0.075), one run per bench and crossing, no mismatch. The limits are
 those of the rows named in brackets. The window bench has no row of its own, so its two margins
-are judged against the window rule of the design notes (docs/design.md, "Choice of A") at
+are judged against the window rule of the design notes (doc/design.md, "Choice of A") at
 A = 0.075: V_OS,top = −52.5 mV and V_OS,bottom = V_OS,top + 0.031·VIN at VIN 1.1 V.
 
 | block | bench | crossing | figure | value | limit | status |

@@ -171,3 +171,126 @@ runs were not kept.
   Cause: in this kit the lvt pass device at fast, 70 C carries 0.5 mA at Vsg 0.108 V, so turning it
   down at light load binds, and a positive A tightens that case at VIN 1.1 V.
   Fix: see the choice of A in design.md.
+
+## Held pump and entry kicks
+
+- Symptom: with the pump held (pm bench), α was 0.09 to 0.12 at fast and 0.30 to 0.36 at
+  fs_cold, against 0.80 to 0.85 elsewhere, and VE ramped down by hundreds of mV while VG stayed
+  where the load needed it.
+  Cause: lvt pfets at L 0.35 with Vgs = 0 leak tens of nA even at 0 C in the fs corner. The
+  bootstrap's hold-off device XMPY (0.55/0.35) fed 35 nA a switch at fast, 70 C, through XMY and
+  XMBS into B's top, and the disable pull-up XMOFF (2/0.35) 72 nA into VG (held pump alone,
+  fast, VIN 1.8 V, device currents). The running pump hides it by refreshing each slice every
+  200 ns; the sample switches' leakage on M, CT and BT was below 0.5 nA.
+  Fix: both at L 1 (below 1 nA and 1.6 nA). VG − VE now drifts at most 1.9 mV over a held
+  interval, against 48 to 261 mV at fast and fs_cold before.
+- Symptom: α from the pm bench was low where the held offset drifted, although the divider was
+  intact.
+  Cause: the tone phasors remove the mean of a window but not a ramp; a 40 to 75 mV/us ramp in
+  VE puts tens of mV into the low tones of VE, against a tone of under 1 mV. VOUT's smaller ramp
+  also cost the light-load margin about 2 deg at fast, VIN 1.8 V.
+  Fix: the circuit, not the analysis: the drift row (held_offset_drift, 5 mV) now guards the
+  held state, and α and the margin read true once it is met.
+- Symptom: ripple 4.63 mV at fs_cold, VIN 1.1 V, 5 mA (5 mV row), a 40 MHz tone from an 8 mV
+  dip of VG at every slice entry.
+  Cause: an entering slice's two transfer switches closed together (VG's 0.3 ns first), and the
+  slice's 1.5 pF chain tied both ends, so VG lent about half of the 75 fC that lifts the chain's
+  parasitics (C's plate and B's shield on CT, M, BT, junctions) from the sample levels by
+  VE − VR: 36 fC in the first 10 ns, repaid from VE over the next 15 ns (pump alone at fs_cold,
+  VIN 1.1 V, VE held by 23 pF, 0 V probes in series with one slice's switches). With ideal gate
+  drives the dip was the same, so the bootstrap's own charge is not the cause.
+  Fix: the VG-side switch's XMTG at L 0.5 (was 0.35), so VG's switch closes about 0.3 ns after
+  VE's and VE lifts more of the chain: ripple 3.30 mV there, 2.71 mV at fs_cold, 1.8 V and
+  2.50 mV at fast, 1.8 V (regulation bench, schematic).
+- Symptom: with that XMTG at L 2 (ripple 0.28 mV at fs_cold, VIN 1.1 V), the pump bench's p-well
+  forward bias reached 0.48 V at fast, VIN 1.8 V (row 0.35 V); 0.41 V at L 1.
+  Cause: while VG's switch is open, B's top floats with the chain; right after the bench's
+  1.5 V VE step in 10 ns VG lags VE by about (1 − α)·ΔVE, and B's top rises above VG, which
+  forward-biases the switch's p-well (tied to B's top) to its drain on VG.
+  Fix: L 0.5 (0.218 V at fast, 1.8 V). L 0.7 met the row (0.283 V) and gave 1.77 mV at
+  fs_cold, 1.1 V, but 4.28 mV at fs_cold, 1.8 V, where the kick then changed from slice to
+  slice: a gate delay close to the chain's lift time is not robust. A longer delay needs a
+  clamp on B's top first.
+- Symptom: device currents read with @m[id] showed VE's and VG's switches both feeding an
+  entering slice with 107 fC over a transfer.
+  Cause: not settled; the VG-side switch runs with drain and source swapped, and [id] then
+  seems not to be the drain terminal's current.
+  Fix: 0 V sources in series with the switches in the diagnostic deck: VG lends 36 fC and takes
+  it back.
+
+## Drawn core
+
+- Symptom: the first `signoff extract signoff/ldo_core.toml ldo_core` failed: ports VIN, VOUT and VSS
+  shorted, on the substrate's net.
+  Cause: the pass device was placed below the lowest row of buckets, not below the ring of dummy
+  units under it, so its VIN and VOUT metal3 straps ran under the dummy plates, which are tied to VSS.
+  Fix: the pass device sits 6 um below the dummy row.
+- Symptom: DRC failed on the first clean LVS: 23 capm.2b_a in the kit's KLayout deck (MIM bottom
+  plate to other metal3, 1.2 um) and 206 capm.11 in Magic's rules (capm to unrelated metal3, 1.34 um).
+  Cause: the middle channel's first metal3 track was 1.0 um from the plates of row 1, and the
+  bootstrap capacitor's top-plate pad 0.82 um from its own bottom plate.
+  Fix: 1.6 um between the channel and the plates on both sides; the pad 1.47 um from the plate.
+- Symptom: the pump bench printed no p-well or oxide figure on the extracted core ("RHS
+  v(xp.xs0.ct) invalid").
+  Cause: the bench built its probe names in a while loop, so they could not be mapped onto the
+  extracted core's flat names (xs0_ct); the window bench read Vt from a device inside the core,
+  and extracted devices are renumbered.
+  Fix: the pump bench writes the eight slices' probes out; the window bench reads Vt from one
+  finger of the pass device placed in the bench at the same bias.
+- Symptom: with the wire-load estimates removed, the pump bench on the schematic of ldo_core
+  gave an oxide figure of 1.817 V at typical, VIN 1.8 V (limit 1.8 V) and g_sc 0.92 uS, where the
+  schematic with the estimates (commit cfde985) gave 1.674 V and 5.07 uS
+  (`signoff sim signoff/ldo.toml pump --corner typical --at vdd=1.8`, with --schematic on the new
+  cell). On the extracted core the same run gives 1.549 V and 11.4 uS.
+  Cause: not yet shown by a run; the bootstrap nodes lost their estimated loads (Cw_t 8 fF,
+  Cw_g 3 fF, Cw_bt 3 fF) and extraction gives them 11 to 15 fF.
+  Fix: none in the schematic; the sign-off configurations simulate the extracted core.
+- Symptom: core_accuracy missed at fast, 0.5 mA, VIN 1.8 V on the extracted core: 138.4 mV
+  (VOUT 0.869 to 0.938 V); the other 11 points of the row gave 7.1 to 22.7 mV
+  (`signoff run signoff/ldo_core.toml`, commit 07249bd, extracted ldo_core).
+  Cause: not yet shown by a run. The pump bench on the same extracted core gives
+  vos_hi_v = -0.069 V at fast and -0.066 V at typical, VIN 1.8 V with VE at 1.70 V (against -0.0004 V
+  on the schematic with estimated loads, commit cfde985), and g_sc 12.5 uS against 5.1 uS; so the
+  pump loses about 70 mV more at the top of VE than the divider's 0.031*VIN allows for, and VE
+  cannot turn the pass device down at light load. Extraction puts 90 fF from each CT to VSS
+  (the shield and C's bottom plate over substrate, against 65 fF estimated) and 27 to 30 fF on M
+  and BT.
+  Cause, from the extracted netlist of the same run: M and BT have 22 to 30 fF each to VSS, and
+  each BT has up to 25 fF to a neighbouring slice's CT, where the middle channel's metal3 tracks
+  run side by side. Those are charged from the chain at every entry, as the pump's loss above
+  describes; the 295 fF from M to CT (B's plate over its shield) and the 151 fF from BT to M
+  (Magic counts metal4 over metal3 through the capm) only add to C and B.
+  Fix: the reference's divider ratio is A plus the drawn pump's loss, 0.075 + 0.069 = 0.144
+  (XRTOP 390.4 um, XRBOT 67.3 um). The pump bench on the extracted core then gives
+  vos_hi_v = -3 mV at fast, VIN 1.8 V (`signoff sim signoff/ldo.toml pump --corner fast --at
+  vdd=1.8`, working copy of commit 5797d3b, extracted). The layout's long channel routes remain;
+  shortening them is the mend at the cause.
+
+## Crossings and window sizing
+
+- **OTA gain below budget when fast and hot at low VIN.** Symptom: ota_gain prints a loaded gain
+  of 45.3 dB at ff_hot, 44.4 dB at ff_rc_high and 43.8 dB at fs_hot (VIN 1.1 V, 70 C), against
+  the 46 dB budget (`make -j3 crossings`, commit 7b99c84, schematic). Cause: the locked fast
+  corner runs at VIN 1.8 V, so the low-VIN, hot case of fast transistors was never simulated.
+  Fix: none yet. The steady bench still regulates within 9.5 mV at these crossings; the OTA
+  needs more gain at VIN 1.1 V and 70 C, or the budget row needs a corner there once it does.
+- **Window rule missed at fs, 70 C.** Symptom: at fs_hot the pass device carries 0.5 mA at Vsg
+  0.129 V, so the light-load margin at A = 0.075 is −24 mV (window bench, same run). Cause: A was
+  chosen from the five locked corners, and fs is locked only cold. Fix: none in the circuit.
+  The regulator holds 9.5 mV at fs_hot, 0.5 mA, because the OTA output reaches 1.08 V with lower
+  gain. Any future choice of A must take fs_hot into the window.
+- **Runs of one bench share a folder.** Symptom: none seen, avoided. Cause: `signoff sim` writes
+  every run of a bench to build/signoff/CONFIG.sim.BENCH and empties it first, so two runs of the
+  same bench at once would overwrite each other's deck and log. Fix: the crossings target runs
+  the corners of one bench in turn and only different benches in parallel.
+- **A sweep in one `signoff sim` runs in parallel.** Symptom: `--at vdd=1.1,1.8` on two benches
+  at once put five ngspice runs on the machine, over the budget of three. Cause: `signoff sim`
+  runs every corner, VIN and sample of one call at once unless told otherwise. Fix: give each
+  call `-j 1`, or one value a call, and count the values when planning parallel runs.
+- **Smaller pass device loses turn-down at fs_cold.** Symptom: with a 320 um pass device and
+  A = 0.23 (VR 0.41 V), the regulation bench at fs_cold, VIN 1.1 V ends at 1.04 V after the load
+  steps back to 0.5 mA (accuracy 246 mV, load regulation 4.8 mV/mA; commit 58aa43f, schematic).
+  Cause: the window rule takes the pump's loss as 0.031·VIN, measured at VR 0.135 V. At VR 0.41 V
+  the pump bench delivers −0.27 V at VE 1.0 V, not −0.16 V, so light load needs VE above the
+  OTA's linear top. Fix: today's point kept (doc/window-sizing.md). A new A must come from the
+  pump's delivered offset at that VR, not from the loss fitted at another.
