@@ -3,8 +3,9 @@
 cueshift-ldo regulates 0.8 V for a SKY130 digital core rail at 0.5 to 5 mA from VIN 1.1 to 1.8 V,
 0 to 70 C. The error amplifier (`ota`) drives VE. The offset pump (subcircuits `pump_slice` and `pump_bsw` in `ldo_core`) carries VE to the
 pass gate VG through series buckets that hold −VR and +VAIN, so VG = VE + VAIN − VR less the
-pump's loss. With VR = 1.8·A and VAIN = (A + 0.031)·VIN the delivered offset is
-V_OS = A·(VIN − 1.8 V) with VE at the top of its range (see the pump's loss below). The offset
+pump's loss. With VR = 1.8·A and VAIN = (A + k)·VIN, where k is the pump's loss (0.069 on the
+drawn core), the delivered offset is V_OS = A·(VIN − 1.8 V) with VE at the top of its range
+(see the pump's loss below). The offset
 reference (`offset_ref`) makes VR from an nfet_01v8 threshold and VAIN from a poly divider. The phase generator (`phase_gen`)
 turns the 40 MHz clock into eight sample/transfer phase pairs. The pass device (XMP in `ldo_core`) is a
 pfet_01v8_lvt at L = 0.35 um. The technique follows "A Smart-Offset Analog LDO with 0.3V Minimum
@@ -66,6 +67,35 @@ through 2 kohm, a 5 pF stand-in for the gate) it was 71 mV at VIN 1.8 V with VE 
   is A + 0.031, so the delivered offset follows V_OS = A·(VIN − 1.8 V) where the light-load
   bound binds (VE high), and lies up to 0.031·VIN above it with VE low, where the heavy-load
   bound has 0.19 V to spare.
+- The drawn core loses more. Its extraction puts 22 to 30 fF from M and from BT to VSS and up to
+  25 fF from a BT to a neighbouring slice's CT (the middle channel's metal3 tracks), against
+  the 5 fF estimates, and the pump bench on the extracted core delivered 69 mV less than the law
+  at fast, VIN 1.8 V, VE 1.7 V with the divider at 0.106 (`signoff sim signoff/ldo.toml pump
+  --corner fast --at vdd=1.8`, commit b7e3444, extracted). The divider's ratio is now
+  A + 0.069 = 0.144, which brings that figure to −3 mV (same run on commit 5797d3b). With VE
+  low the offset then lies up to 0.069·VIN above the law, 76 mV at VIN 1.1 V, against the
+  heavy-load bound's 0.19 V. The routes that carry the loss are long because the buckets of a
+  slice sit at opposite corners of the common-centroid array.
+
+### Held pump
+
+The held pump keeps its offset only if nothing leaks into VG or the buckets. Two lvt pfets at
+Vgs = 0 leaked tens of nA at L 0.35, even at 0 C in the fs corner: the bootstrap's hold-off
+device XMPY and the disable pull-up XMOFF. Both are at L 1, and the held offset drifts at most
+1.9 mV over a 3.5 us hold at every corner (pm bench, every corner and both VIN, commit 31ca01e,
+schematic). The row held_offset_drift guards it, because a drifting VE spoils α and the margin
+that the pm bench reads (its tone phasors remove a window's mean but not a ramp).
+
+### Entry order
+
+When a slice enters transfer, its chain is lifted from the sample levels by VE − VR, which
+charges the parasitics of C's plate and B's shield on CT, of M and of BT. If both transfer
+switches close together, VG lends about half of that charge and dips 8 mV (fs_cold, VIN 1.1 V,
+schematic). VG's switch therefore closes slightly after VE's: its bootstrap transfer pfet XMTG
+is at L 0.5 against 0.35 on the VE side. A longer delay would cut the dip further, but B's top
+then floats above a lagging VG after fast VE steps and forward-biases the switch's p-well
+(0.41 V at L 1, pump bench, fast, VIN 1.8 V). At VIN 1.8 V the remaining ripple is VE's own dip,
+which grows with VE − VR.
 
 The buckets return the charge they lost to the reference when they sample again, up to about
 10 uA at VIN 1.8 V. The reference's output resistors are 1.8 kohm so that this moves VR by
@@ -81,7 +111,8 @@ pass device's Vsg at 0.5 and 5 mA, VR, VAIN and the window for V_OS:
     V_OS,bottom  ≤  VIN − VE_min − Vsg_h                        VE_min = 0.2 V
     VIN − 0.1 V − V_OS,bottom ≤ 1.8 V                           (oxide, VE on its low clamp)
 
-with V_OS,top = A·(VIN − 1.8 V) and V_OS,bottom = V_OS,top + 0.031·VIN (the pump's loss above).
+with V_OS,top = A·(VIN − 1.8 V) and V_OS,bottom = V_OS,top + k·VIN (the pump's loss above;
+scripts/window.py now holds the drawn core's k = 0.069, and the table below was made with 0.031).
 ΔV_top is the OTA's top headroom (its output stage is linear to VIN − 0.1 V), and VE_min its
 linear floor above the 0.1 V clamp. A is the largest slope, in steps of 0.005, for which every
 margin that depends on A (the rows at VIN 1.1 V) is at least 25 mV, the 4σ spread of V_OS from
@@ -113,7 +144,9 @@ leaves 0.19 V on the heavy side.
 
 The plan's A of 0.17 to 0.2 came from e-test thresholds. In this kit the lvt device is strong
 enough that a plain LDO holds 1.1 V at slow, and the offset's gain shows at lower VIN or with a
-smaller pass device. Sizing W and A together is open and listed in signoff/pending.
+smaller pass device. W and A were then sized together (doc/window-sizing.md): a 320 um device
+at A = 0.23 lost turn-down at fs_cold, so 1040 um and A = 0.075 stay. A has not been re-derived
+with the drawn core's larger loss; the window at k = 0.069 keeps the same binding case.
 
 The oxide bound holds with room: at VIN 1.8 V the largest Vsg with VE on its clamp is
 1.8 − 0.1 − V_OS,bottom, and V_OS,bottom is about +0.05 V there.
@@ -165,7 +198,7 @@ come with the trim of the offset slope, which is the first digital block.
 | OTA C_c | ≈ 30 pF | 100 pF (34 MIM of 38 um) in series with 300 ohm, which 30 pF bypasses above 18 MHz | gm of 1.0 to 1.6 mS cuts the switched-load error g_sc·(VE − VR)/gm; 100 pF keeps the enable ramp within the start-up row; the resistor's zero holds the held-loop margin at VIN 1.8 V, and the bypass keeps VE held against the pump's entry kicks |
 | OTA topology | folded cascode | recycling folded cascode with a mirror output stage | 1.45× the transconductance for the same current, output to VIN − 0.1 V |
 | OTA high clamp | VIN − 0.1 V | none | a clamp that holds the overload leaks enough at VIN − 0.1 V to cost the gain there; the pump carries VE to VG below VIN |
-| A | 0.17 to 0.2 | 0.075 (VR 0.135 V), divider ratio 0.106 | window rule above; the divider carries the pump's loss of 0.031·VIN |
+| A | 0.17 to 0.2 | 0.075 (VR 0.135 V), divider ratio 0.144 | window rule above; the divider carries the drawn pump's loss of 0.069·VIN |
 | pass W | ≈ 1200 um | 1040 um in 208 fingers | the light-load turn-down at fast binds (window above), and a smaller device lifts Vsg there |
 | bucket B | MIM over substrate | MIM over a shield tied to C's top | its bottom plate then sits across C and takes no charge from VG at each entry |
 | reference outputs | not given | 1.8 kohm from each buffer to its decoupling array | the buckets return up to 10 uA; 5 kohm moved VR 30 mV |
