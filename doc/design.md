@@ -146,7 +146,7 @@ The plan's A of 0.17 to 0.2 came from e-test thresholds. In this kit the lvt dev
 enough that a plain LDO holds 1.1 V at slow, and the offset's gain shows at lower VIN or with a
 smaller pass device. W and A were then sized together (doc/window-sizing.md): a 320 um device
 at A = 0.23 lost turn-down at fs_cold, so 1040 um and A = 0.075 stay. A has not been re-derived
-with the drawn core's larger loss; the window at k = 0.069 keeps the same binding case.
+with the drawn core's larger loss.
 
 The oxide bound holds with room: at VIN 1.8 V the largest Vsg with VE on its clamp is
 1.8 − 0.1 − V_OS,bottom, and V_OS,bottom is about +0.05 V there.
