@@ -16,7 +16,7 @@ restores gate drive at low VIN. Every block is hand-written SPICE on sky130A tra
 | block | what it is |
 |---|---|
 | ota | self-biased recycling folded cascode, NMOS input, low output clamp, Miller capacitor to VOUT with a bypassed nulling resistor |
-| offset_ref | VR from an nfet_01v8 threshold, VAIN from a res_high_po divider, start-up; A = 0.075, and the divider adds the pump's loss k = 0.031 (doc/design.md) |
+| offset_ref | VR from an nfet_01v8 threshold, VAIN from a res_high_po divider, start-up; A = 0.075, and the divider adds the drawn pump's loss k = 0.069 (doc/design.md) |
 | ldo_core | the drawn core: the offset pump (eight interleaved slices of two 3 pF MIM buckets, bootstrapped deep n-well switches) and the pass device (pfet_01v8_lvt, L 0.35 um, W 1040 um in 208 fingers); layout/ldo_core.tcl |
 | phase_gen | self-correcting Johnson counter, per-slice non-overlap, HOLD clock gate |
 
@@ -68,8 +68,11 @@ Both planted faults (`tests/faults/`) were caught on the same run.
 
 The project needs `signoff`, the sign-off command installed on the build machine. `signoff run
 signoff/ldo.toml` runs every bench at the five locked corners and holds each figure to the
-specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. Rows not met
-yet are listed in `signoff/pending`, with their best figure and reason.
+specification, with the drawn core extracted. `signoff run signoff/ldo_core.toml` checks the
+drawn core (DRC in the kit's KLayout deck and Magic's rules, LVS, capacitance extraction) and
+holds the whole regulator, with that core extracted, to the row core_accuracy. The last line
+of each run is the verdict, and only SIGNOFF PASS is signed off. Rows not met yet are listed in
+`signoff/pending`, with their best figure and reason. CI also needs Magic, which draws the core.
 
 ## Use
 
@@ -82,15 +85,19 @@ The tests as CI runs them (tools, own tests, then `signoff run` on every configu
     .ci/run
 
 The own tests alone are `make test`. `make window` prints the pass-device window at the five
-corners and the chosen A.
+corners and the chosen A. `make layout` draws the core into build/layout/ldo_core.gds with Magic
+and the kit's generators, and `make layout-png` redraws doc/ldo_core.png from it.
+`make -j3 crossings` runs the block benches at the crossings outside the locked corners
+(benches/crossings.toml, doc/crossings.md).
 
 ## Layout of the repository
 
 | path | content |
 |---|---|
 | ip/ | one block a file, and the top `ldo` |
+| layout/ | the drawn core's Magic script and its picture script |
 | benches/ | ngspice decks, one a bench |
 | scripts/ | the loop-gain Fourier step and the window table |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (ldo: every row; ldo_core: the drawn core), the locked limits and the pending list |
 | tests/ | own tests, planted faults |
-| doc/ | design notes, design review, failures, CI time |
+| doc/ | design notes, design review, failures, crossings, window sizing, CI time, the core's picture |
