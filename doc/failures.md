@@ -294,3 +294,22 @@ runs were not kept.
   the pump bench delivers −0.27 V at VE 1.0 V, not −0.16 V, so light load needs VE above the
   OTA's linear top. Fix: today's point kept (doc/window-sizing.md). A new A must come from the
   pump's delivered offset at that VR, not from the loss fitted at another.
+- Symptom: on the extracted core at fs_cold, VIN 1.1 V, VOUT stays at 1.07 V at 0.5 mA (error
+  273 to 282 mV, load regulation 61 mV/mA, regulation bench, with the divider at 0.144 and at
+  0.106 alike), and the held offset drifts 172 mV there (pm bench); the pump bench delivers
+  V_OS = -348 mV at VE 1.0 V, where the law and the divider ask for about -50 mV
+  (`signoff sim signoff/ldo.toml pump --corner fs_cold --at vdd=1.1`, circuit of commit b029618,
+  extracted).
+  Cause: the bootstrapped gates ride too little above the channel. With slice 0's nodes written
+  out from the same run, the VE switch's gate starts 0.87 V above CT when the slice enters and
+  ends 0.68 V above it, because extraction puts about 30 fF on the bootstrap's T, G and BT nodes
+  against the 72 fF capacitor (the schematic's estimates were 14 fF). At VIN 1.1 V and 0 C the
+  switch then passes so little in a transfer phase that CT reaches only 0.69 V of VE's 1.0 V,
+  and VG stays at 0.65 V.
+  Fix, tried and not yet signed off: the bootstrap capacitor at 8 x 8 um (128 fF) with
+  CB_W = 8.0 in the layout. In a working copy of commit b029618 the drawn core stays clean in
+  DRC and LVS, and the pump bench on the extracted core gives V_OS = -48 mV at fs_cold,
+  VIN 1.1 V, with oxide 1.62 V and p-well forward bias 0.20 V at fast, VIN 1.8 V, within their
+  rows; g_sc is 10.5 uS. An 8.5 um capacitor broke Magic's capm.8 rule against the slice's via2.
+  The whole configuration has not been rerun with it.
+
