@@ -22,47 +22,59 @@ restores gate drive at low VIN. Every block is hand-written SPICE on sky130A tra
 
 ## Results
 
-Every figure below is from the schematic (run before the core was drawn), from one whole
-`signoff run signoff/ldo.toml` in the clean-clone CI run on commit 47e83ad: the worst value over the five locked corners and
-the VIN values each row names. Its verdict was SIGNOFF OPEN: every gating row below is met, the stretch row
-ripple_stretch is missed (stretch rows gate nothing), and the model's row is open because the
-model is not built (`signoff/pending`).
+Every figure below is from the extracted core (ldo_core drawn by layout/ldo_core.tcl, extracted
+by Magic with capacitance only; the OTA, the reference and the phase generator are schematics),
+from the whole `signoff run` of both configurations in the clean-clone CI run on commit b029618
+(68 minutes, empty HOME): the worst value over the locked corners and the VIN values each row
+names. Both verdicts of that run were SIGNOFF FAIL, because the misses below were not yet on the
+pending list; they are listed now, so the same figures give SIGNOFF OPEN. The drawn core is
+clean in DRC (the kit's KLayout deck and Magic's rules) and matches its schematic in LVS, and
+the planted layout fault is caught by LVS.
 
 | row | worst figure | where | limit | status |
 |---|---|---|---|---|
-| function_typical (VOUT error through the regulation sequence) | 4.97 mV | typical, 1.2 V | ≤ 24 mV | met |
-| accuracy | 10.3 mV | fs_cold, 1.8 V | ≤ 24 mV | met |
-| accuracy_mismatch (30 samples) | 6.04 mV | slow, 0 C, 1.1 V, 5 mA | ≤ 24 mV | met |
-| load_regulation | 0.75 mV/mA | fast, 1.8 V | ≤ 2 mV/mA | met |
-| load_step_settling (to 5 mV) | 1.05 us | fs_cold, 1.1 V | ≤ 2 us | met |
-| ripple at 5 mA | 4.67 mV | fs_cold, 1.1 V | ≤ 5 mV | met |
-| pm_light (held pump) | 58.5° | sf_hot, 1.8 V | ≥ 45° | met |
-| pm_heavy (held pump) | 84.8° | sf_hot, 1.8 V | ≥ 45° | met |
-| startup | 3.48 us | slow, 0 C, 1.1 V, 5 mA | ≤ 5 us | met |
-| quiescent_current | 100 uA | typical, 1.2 V | ≤ 300 uA | met |
-| gate_drive_limit (with the 15 mA pulse) | 0.917 V | slow, 1.1 V | ≤ 1.8 V | met |
+| function_typical | 10.9 mV | typical, 1.2 V | ≤ 24 mV | met |
+| accuracy | 277 mV | fs_cold, 1.1 V | ≤ 24 mV | missed (pending); 30.3 mV at fast, 1.8 V; 7.5 to 21.8 mV at the 7 other points |
+| accuracy_mismatch (30 samples) | 12.9 mV | slow, 0 C, 1.1 V, 5 mA | ≤ 24 mV | met |
+| load_regulation | 61.6 mV/mA | fs_cold, 1.1 V | ≤ 2 mV/mA | missed (pending); 2.25 at fast, 1.8 V; 0.63 to 1.34 elsewhere |
+| load_step_settling (to 5 mV) | 2.19 us | fast, 1.8 V | ≤ 2 us | missed (pending); 0.61 to 1.86 us elsewhere |
+| ripple at 5 mA | 13.4 mV | fs_cold, 1.1 V | ≤ 5 mV | missed (pending); 8 of 10 points over 5 mV |
+| pm_light (held pump) | 57.4° | sf_hot, 1.8 V | ≥ 45° | met |
+| pm_heavy (held pump) | 84.5° | sf_hot, 1.8 V | ≥ 45° | met |
+| startup | 3.40 us | slow, 0 C, 1.1 V, 5 mA | ≤ 5 us | met |
+| quiescent_current | 108 uA | typical, 1.2 V | ≤ 300 uA | met |
+| gate_drive_limit (with the 15 mA pulse) | 0.913 V | slow, 1.1 V | ≤ 1.8 V | met |
 | ota_startup | 0.32 us | slow, 1.1 V | ≤ 2 us | met |
 | reference_startup | 1.12 us | slow, 1.1 V | ≤ 2 us | met |
-| low_vin_stretch (VIN 1.0 V, 2 mA) | 2.71 mV | slow, 0 C | ≤ 24 mV | met (stretch) |
-| ripple_stretch | 4.67 mV | fs_cold, 1.1 V | ≤ 2 mV | missed (stretch, gates nothing) |
-| model_load_regulation (model against transistors) | none | | ≤ 25 % | open: the model is not built |
+| core_accuracy (ldo_core.toml) | 29.6 mV | fast, 1.8 V, 0.5 mA | ≤ 24 mV | missed (pending); 4.5 to 21.3 mV at the 11 other points |
+| low_vin_stretch (VIN 1.0 V, 2 mA) | 4.98 mV | slow, 0 C | ≤ 24 mV | met (stretch) |
+| ripple_stretch | 13.4 mV | fs_cold, 1.1 V | ≤ 2 mV | missed (stretch, gates nothing) |
+| model_load_regulation | none | | ≤ 25 % | open: the model is not built |
 
 Rows of the project's own configuration, on the same run:
 
 | row | worst figure | where | limit | status |
 |---|---|---|---|---|
-| pump_pwell_forward | 0.233 V | fast, 1.8 V | ≤ 0.35 V | met |
-| pump_oxide | 1.707 V | slow, 1.8 V | ≤ 1.8 V | met |
+| pump_pwell_forward | 0.170 V | fast, 1.8 V | ≤ 0.35 V | met |
+| pump_oxide | 1.516 V | fs_cold, 1.8 V | ≤ 1.8 V | met |
 | phase_recovery (from an illegal state) | 5 clocks | all corners | ≤ 8 | met |
 | phase_gap | 2.36 ns | fast, 1.1 V | ≥ 2 ns | met |
 | phase_hold | 0 edges | all | 0 | met |
 | pm_held_slices | 4 | typical, 1.1 V | 4 | met |
+| held_alpha | 0.738 | fast, 1.1 V | ≥ 0.45 | met |
+| held_offset_drift | 172 mV | fs_cold, 1.1 V | ≤ 5 mV | missed (pending); 0.6 to 2.2 mV elsewhere |
 | ota_loaded_gain | 46.1 dB | slow | ≥ 46 dB | met |
-| accuracy_mismatch_high_vin (30 samples) | 13.6 mV | fast, 70 C, 1.8 V, 0.5 mA | ≤ 24 mV | met |
-| short_gate_drive (VOUT held near 0 V) | 1.639 V | slow, 1.8 V | ≤ 1.8 V | met |
-| enable_overshoot | 11.3 mV | fast, 1.8 V | ≤ 24 mV | met |
+| accuracy_mismatch_high_vin (30 samples) | 42.1 mV | fast, 70 C, 1.8 V, 0.5 mA | ≤ 24 mV | missed (pending); every sample 25.0 to 42.1 mV |
+| short_gate_drive (VOUT held near 0 V) | 1.581 V | slow, 1.8 V | ≤ 1.8 V | met |
+| enable_overshoot | 69.3 mV | fast, 1.8 V | ≤ 24 mV | missed (pending); 17.7 to 26.4 mV elsewhere |
 
-Both planted faults (`tests/faults/`) were caught on the same run.
+The schematic met every gating row before the core was drawn (clean-clone CI run on commit
+47e83ad). The drawn core's parasitics are what the misses come from: its long routes give M
+and BT 22 to 30 fF each to VSS and couple neighbouring slices, the switched load on VE doubles
+to 10 to 12 uS, and at fs_cold, VIN 1.1 V the bootstrapped switches lose so much gate drive to
+the extracted node capacitance that the pump no longer carries VE to VG (doc/failures.md). A
+larger bootstrap capacitor mends the last in a pump-bench run and is not yet signed off. Both
+planted circuit faults and the layout fault were caught on the same run.
 
 ## Sign-off
 
