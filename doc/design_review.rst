@@ -104,3 +104,47 @@ clean-clone CI run on commit 47e83ad (schematic).
      - the OTA pulls VE to VIN while EN is low
      - enable_overshoot at every corner, VIN 1.8 V, 0.5 mA
      - 8.3 to 11.3 mV above 0.8 V (limit 24 mV)
+   * - C1
+     - The held pump was not the running pump at fast and fs_cold: α read 0.09 to 0.36 while
+       VE drifted by hundreds of mV under HOLD.
+     - high
+     - XMPY and XMOFF (lvt pfets at Vgs = 0, 35 and 72 nA at fast, 70 C) at L 1; a drifting VE
+       also spoiled the α figure, so the drift has a row of its own
+     - held_alpha, held_offset_drift (pm bench, every corner, VIN 1.1 and 1.8 V)
+     - schematic (pm bench on commit 31ca01e): α 0.78 to 0.85, drift 0.40 to 1.89 mV.
+       Extracted (CI run on b029618): α 0.74 to 0.81 and drift 0.6 to 2.2 mV, except 172 mV at
+       fs_cold, VIN 1.1 V, where the bootstrapped switches pass too little (pending)
+   * - C2
+     - The offset carried little of the low-VIN end, and W and A had not been sized together.
+     - medium
+     - none: 1040 um and A = 0.075 kept against a 320 um device at A = 0.23
+     - ``doc/window-sizing.md`` (benches/baseline.sp, then the rows on both points, schematic)
+     - the 320 um point lost turn-down at fs_cold, 1.1 V (accuracy 246 mV, load regulation
+       4.83 mV/mA): smallest margin −926 % against 5.2 % for 1040 um
+   * - C3
+     - The ripple was the slices' entry kicks, with 7 % margin: VG lent 36 fC and dipped 8 mV
+       at each entry.
+     - high
+     - VG's transfer switch closes after VE's (its XMTG at L 0.5)
+     - ripple, ripple_stretch; pump_pwell_forward for the floating B top
+     - schematic (regulation bench, commit 77824b7): 2.50 to 3.30 mV over fs_cold and fast at
+       both VIN, from 3.07 to 4.63 mV. Extracted (CI run on b029618): 3.0 to 13.4 mV, 8 of 10
+       points over 5 mV (pending)
+   * - C4
+     - The block benches had not been run at the crossings the ranges allow.
+     - medium
+     - ``make -j3 crossings`` (benches/crossings.toml, six crossings at VIN 1.1 V)
+     - ``doc/crossings.md`` (schematic, commit 7b99c84)
+     - every block works at every crossing and the regulator holds 9.5 mV; the OTA's loaded
+       gain is 43.8 to 45.3 dB at fast hot crossings and the window misses by 24 mV at fs,
+       70 C (both pending)
+   * - C5
+     - The well junctions were linear capacitors in the schematic because the kit's diode models
+       stall the solver.
+     - medium
+     - the extracted core carries what Magic extracts: linear capacitance from p-well to deep
+       n-well and from deep n-well to substrate, no diode
+     - pump_pwell_forward on the extracted core (the switch's drain junction models the p-well
+       to channel diode); well_diodes in ``signoff/pending``
+     - 0.170 V at worst (fast, 1.8 V; limit 0.35 V); no diode is extracted, so no run could
+       show a solver stall on one

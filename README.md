@@ -73,8 +73,8 @@ The schematic met every gating row before the core was drawn (clean-clone CI run
 and BT 22 to 30 fF each to VSS and couple neighbouring slices, the switched load on VE doubles
 to 10 to 12 uS, and at fs_cold, VIN 1.1 V the bootstrapped switches lose so much gate drive to
 the extracted node capacitance that the pump no longer carries VE to VG (doc/failures.md). A
-larger bootstrap capacitor mends the last in a pump-bench run and is not yet signed off. Both
-planted circuit faults and the layout fault were caught on the same run.
+larger bootstrap capacitor mends the last in a pump-bench run and is not yet signed off. The two
+planted faults of ldo.toml and the layout fault of ldo_core.toml were caught on the same run.
 
 ## Sign-off
 
