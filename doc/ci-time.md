@@ -50,3 +50,32 @@ steady runs are half of the CPU time. The locked accuracy_mismatch row asks for 
 the project's own accuracy_mismatch_high_vin row takes 30 more at fast, VIN 1.8 V, 0.5 mA, where
 the pump's switched load asks most of the OTA. A shorter steady deck would cut it: the final-value
 window starts at 3.7 us because start-up at slow and 5 mA takes 3.5 us.
+
+## With the core extracted
+
+From commit b029618 every bench of signoff/ldo.toml simulates the extracted core (about 1,500
+parasitic capacitors), and CI also draws the core and runs signoff/ldo_core.toml. The
+clean-clone `.ci/run` on that commit (empty HOME, 8 cores) took 68 minutes: make test and make
+layout a few seconds, the spec check of ldo.toml 3718 s and its faults 32 s, then ldo_core.toml
+with DRC 30 s, LVS and extraction 14 s, the 12 steady runs of core_accuracy 326 s and the
+layout fault 6 s. The run minutes of ldo.toml's benches, measured as above:
+
+| bench | runs | run minutes, sum | on commit bbd7ac7 (schematic) |
+|---|---|---|---|
+| regulation | 11 | 127.5 | 71.5 |
+| steady | 61 | 225.1 | 145.2 |
+| pm | 10 | 81.0 | 40.8 |
+| startup | 2 | 9.3 | 5.1 |
+| iq | 1 | 4.1 | 2.6 |
+| overload | 5 | 13.1 | 11.2 |
+| ota_gain | 5 | 6.4 | 8.8 |
+| pump | 10 | 7.4 | 3.1 |
+| phase_gen | 10 | 6.7 | 8.2 |
+| phase_gen_illegal, ota_startup, ref_startup | 25 | 1.7 | 2.0 |
+| all | 140 | 482.3 | 298.5 |
+
+The extracted core makes the regulator's runs 1.6 to 2 times slower. CI is now 38 minutes over
+the 30-minute aim and 52 minutes inside the 120-minute limit. The steady bench is still half
+of the cost: its 4.5 us deck waits 3.7 us for start-up at slow and 5 mA before its final-value
+window, and that wait is the first place to cut.
+
