@@ -168,8 +168,9 @@ build/layout/ldo_core.gds; `make layout-png` redraws doc/ldo_core.png.
   spine joins the rows; VSS, VG, VIN, VE, VSS and VR, VAIN run as metal4 buses across the top.
 - Pass device: one row of 208 fingers, sources to a VIN strap, drains to a VOUT strap, gates to a
   metal2 strap, n-well ring on VIN; XMOFF beside it.
-- 590 x 291 um (ldo_core.area_um2 = 1.7149e5, `signoff run signoff/ldo_core.toml` on commit
-  07249bd; the same GDS on 422e99a). The column pitch (56 um) is set by the slice, not by the 29 um units.
+- ldo_core.area_um2 = 1.7319e5 (clean-clone CI run on commit b029618; 1.7149e5 on commit 07249bd,
+  before the L 1 and L 0.5 devices). The column pitch (56 um) is set by the slice, not by the
+  29 um units.
 
 A size change: edit the constants at the top of the script and the same size in
 ip/ldo_core.spice (LVS compares them within 1%), then `make layout` and
@@ -182,6 +183,21 @@ Extraction (Magic, parasitics "c"): the deep n-well pockets become linear capaci
 120 aF/um2 from deep n-well to substrate and from p-well to deep n-well; no diode is extracted.
 Magic also puts 65 fF between the plates of each 27.2 um MIM unit (metal4 over metal3 counted
 through the capm), on top of the MIM device itself.
+
+### Budgets on the drawn core
+
+The plan's budgets, restated where the pump changed. Figures are from the clean-clone CI run
+on commit b029618 (extracted core) unless the row names another run.
+
+| quantity | plan | now | note |
+|---|---|---|---|
+| switched load g_sc | 3 uS | 10.5 to 12.5 uS (pump bench, fast and fs_cold, extracted) | 4.6 to 5.0 uS on the schematic (commit 77824b7) |
+| pump loss at the top of VE | none | 0.069·VIN, carried by the divider (ratio 0.144) | 0.031·VIN on the schematic |
+| α, held pump at 0.5 mA | ≥ 0.45 | 0.74 to 0.81 | held_alpha |
+| held offset drift | not budgeted | 0.6 to 2.2 mV, 172 mV at fs_cold, 1.1 V | held_offset_drift, pending |
+| ripple at 5 mA | ≤ 3 mV | 3.0 to 13.4 mV | ripple, pending |
+| phase margin, held | ≥ 55° | 57.4° light, 84.5° heavy | pm_light, pm_heavy |
+| bootstrap capacitor | not budgeted | 72 fF against about 30 fF extracted on its nodes | 128 fF tried, see doc/failures.md |
 
 ## Logic
 
