@@ -27,7 +27,7 @@ by Magic with capacitance only; the OTA, the reference and the phase generator a
 from the whole `signoff run` of both configurations in the clean-clone CI run on commit b029618
 (68 minutes, empty HOME): the worst value over the locked corners and the VIN values each row
 names. Both verdicts of that run were SIGNOFF FAIL, because the misses below were not yet on the
-pending list; they are listed now, so the same figures give SIGNOFF OPEN. The drawn core is
+pending list; they are listed now, so the same figures should give SIGNOFF OPEN (not rerun). The drawn core is
 clean in DRC (the kit's KLayout deck and Magic's rules) and matches its schematic in LVS, and
 the planted layout fault is caught by LVS.
 
