@@ -54,6 +54,19 @@ proc dev {name gen x y params} {
     select clear
 }
 
+# a device's half width in a row (its pocket included) and the gap after it
+proc dev_half {kind l} {
+    set hx [expr {$l / 2.0 + 0.29 + 0.69}]
+    if {$kind eq "nx"} {set hx [expr {$hx + 2.1}]}
+    return $hx
+}
+proc dev_gap {kind} {
+    set gap 0.5
+    if {$kind eq "p"} {set gap [expr {$gap + 0.9}]}
+    if {$kind eq "nx"} {set gap [expr {$gap + 0.5}]}
+    return $gap
+}
+
 # ---------- one row of devices with its own metal2 tracks ----------
 # devs: {name kind w l gate src drn body} with kind n, p or nx (nfet in a deep n-well pocket).
 # The gate leaves up to the upper tracks, source, drain and body leave down on metal1.
@@ -76,8 +89,7 @@ proc row {x0 yc devs upper lower links ext} {
         }
         set hx [expr {$l / 2.0 + 0.29 + 0.69}]
         set hy [expr {$w / 2.0 + 0.92}]
-        if {$kind eq "nx"} {set pad 2.1} else {set pad 0}
-        set x [expr {$x + $hx + $pad}]
+        set x [expr {$x + [dev_half $kind $l]}]
         if {$kind eq "p"} {set gen sky130_fd_pr__pfet_01v8_lvt} else {set gen sky130_fd_pr__nfet_01v8}
         dev $name $gen $x $yc [list w $w l $l nf 1 guard 1 topc 1 botc 0 viagl 100]
         set xsd [expr {$l / 2.0 + 0.145}]
@@ -97,9 +109,7 @@ proc row {x0 yc devs upper lower links ext} {
             lappend stubs [list dn $tx $ty VIN]
         }
         if {$hy > $hmax} {set hmax $hy}
-        set x [expr {$x + $hx + $pad + 0.5}]
-        if {$kind eq "p"} {set x [expr {$x + 0.9}]}
-        if {$kind eq "nx"} {set x [expr {$x + 0.5}]}
+        set x [expr {$x + [dev_half $kind $l] + [dev_gap $kind]}]
     }
     set tracks {}
     set i 0
@@ -198,11 +208,7 @@ proc row_width {devs} {
     foreach d $devs {
         lassign $d name kind w l
         if {$kind eq "link"} {set x [expr {$x + 1.2}]; continue}
-        set hx [expr {$l / 2.0 + 0.98}]
-        if {$kind eq "nx"} {set pad 2.1} else {set pad 0}
-        set x [expr {$x + 2 * ($hx + $pad) + 0.5}]
-        if {$kind eq "p"} {set x [expr {$x + 0.9}]}
-        if {$kind eq "nx"} {set x [expr {$x + 0.5}]}
+        set x [expr {$x + 2 * [dev_half $kind $l] + [dev_gap $kind]}]
     }
     return $x
 }
