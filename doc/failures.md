@@ -313,3 +313,12 @@ runs were not kept.
   rows; g_sc is 10.5 uS. An 8.5 um capacitor broke Magic's capm.8 rule against the slice's via2.
   The whole configuration has not been rerun with it.
 
+- Symptom: on the extracted core the ripple at 5 mA is 3.0 to 13.4 mV (8 of 10 points over
+  5 mV), settling 2.19 us and the enable overshoot 69 mV at fast, VIN 1.8 V, and every sample of
+  accuracy_mismatch_high_vin is 25 to 42 mV (clean-clone CI run on commit b029618, extracted),
+  where the schematic met each row.
+  Cause: not shown by a run for each row. The pump bench on the extracted core gives a switched
+  load of 10.5 to 12.5 uS against 4.6 to 5.0 uS on the schematic, and the extracted netlist has
+  the long CT, M and BT routes described above, so each entry moves more charge through VE and VG.
+  Fix: not yet; the rows are in signoff/pending. The next step is a layout with each slice's
+  buckets nearer its switches.
