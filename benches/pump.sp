@@ -1,5 +1,5 @@
 * offset pump block bench: switched load, R1 junction and oxide figures, delivered V_OS
-* VR and VAIN are the reference's nominal outputs at A = 0.075 (divider ratio 0.144), through 2 kohm
+* VR and VAIN are the reference's nominal outputs at A = 0.075 (divider ratio 0.157), through 2 kohm
 * PHASES, non-overlapping, 200 ohm drivers
 Vph2_0 ph2s_0 0 PULSE(0 {vdd} 1.5n 0.5n 0.5n 96.5n 200n)
 Rph2_0 ph2s_0 ph2_0 200
@@ -43,7 +43,7 @@ Vam ve_s ve_m 0
 Rve ve_m ve 100
 Vvr vr_s 0 0.135
 Rvr vr_s vr 2k
-Vva va_s 0 {0.144*vdd}
+Vva va_s 0 {0.157*vdd}
 Rva va_s vain 2k
 * NEXT STAGE: the pass device inside the core, VOUT held at 0.8 V
 Vop vop_s 0 0.8
@@ -61,6 +61,10 @@ meas tran ve_lo avg v(ve) from=1.4u to=2.0u
 meas tran ve_hi avg v(ve) from=3.4u to=4.0u
 let gsc_us = 1e6 * (i_hi - i_lo) / (ve_hi - ve_lo)
 echo "gsc_us = $&gsc_us"
+* entry kicks: VG peak to peak with VE held at its top, VE stiff through 100 ohm
+meas tran vg_pp pp v(vg) from=3.4u to=4.0u
+let vg_kick_mv = 1e3 * vg_pp
+echo "vg_kick_mv = $&vg_kick_mv"
 * worst over the eight slices; names written out so that they also reach the extracted core
 let fwd = -1 + 0 * v(ve)
 let ox = 0 * v(ve)

@@ -14,7 +14,7 @@ VVE ve_s 0 {vdd/2}
 RVE ve_s ve 1k
 VVR vr2_s 0 0.135
 RVR vr2_s vr2 2k
-VVA va2_s 0 {0.144*vdd}
+VVA va2_s 0 {0.157*vdd}
 RVA va2_s vain2 2k
 
 * ONE FINGER OF THE PASS DEVICE, for its Vt: the extracted core's devices are renumbered

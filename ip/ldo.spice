@@ -16,10 +16,8 @@ XCORE VIN VSS EN VE VG VR VAIN VOUT PH1_0 PH1_1 PH1_2 PH1_3 PH1_4 PH1_5 PH1_6 PH
 
 * WIRE LOADS
 Cw_ve VE VSS 30f $ wire load est., OTA to pump, 150 um
-Cw_vg VG VSS 40f $ wire load est., pump to pass gate, 200 um
 Cw_vr VR VSS 20f $ wire load est., reference to pump, 100 um
 Cw_vain VAIN VSS 20f $ wire load est., reference to pump, 100 um
-Cw_vout VOUT VSS 60f $ wire load est., output strap to pin and CC
 Cw_vfb VFB VSS 20f $ wire load est., sense line
 Cw_ph1_0 PH1_0 VSS 15f $ wire load est., phase bus, 80 um each
 Cw_ph1_1 PH1_1 VSS 15f

@@ -9,7 +9,7 @@
 XMS D G S S sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ~400 ohm at Vgs 1 V, 4 slices in parallel
 
 * bootstrap capacitor
-XCB T BT sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF: Vgs ~0.85 VIN, leaving room for the entry kick on the bucket side
+XCB T BT sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 128 fF: about four times the ~30 fF that G, T and BT carry as drawn, so Vgs stays ~0.8 VIN at fs, 0 C, VIN 1.1 V
 
 * off phase: cap to VIN, gate and bottom plate to VSS
 XMB0 BT ONB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -54,12 +54,14 @@ XM1B BT PH1 VAIN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3
 XINVP ONB PH2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XINVN ONB PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSWE VIN VSS PH2 ONB CT VE pump_bsw
-* VG's switch closes about 0.3 ns after VE's (it closed 0.3 ns before), so that VE lifts more of
-* an entering slice's chain and its parasitics from the sample levels: VG lent 36 fC and dipped
-* 8 mV at each entry before. A longer delay cuts the dip further but lets B's top float above
-* a lagging VG after a fast VE step, forward-biasing this switch's p-well (0.41 V at L 1, pump
-* bench, fast, VIN 1.8 V), and at L 0.7 the ripple at fs_cold, VIN 1.8 V rose to 4.3 mV.
-XSWG VIN VSS PH2 ONB BT VG pump_bsw ltg=0.5 $ XMTG at L 0.5 delays the gate
+* VG's switch closes after VE's, so that VE lifts an entering slice's chain and its parasitics
+* from the sample levels before VG joins. As drawn the chain carries about 150 fF to VSS; with
+* XMTG at L 0.5 VG lent part of its charge and dipped 53 mV at each entry (pump bench, fast,
+* VIN 1.8 V, extracted core); at L 1 the dip is 24 mV. Longer still (L 1.5) the dip stays
+* 24 mV, but B's top floats further above a lagging VG after the bench's fast VE step and
+* forward-biases this switch's p-well: 0.39 V against 0.29 V at L 1 (same bench, L 1.5 set in a
+* copy of the extracted netlist).
+XSWG VIN VSS PH2 ONB BT VG pump_bsw ltg=1.0 $ XMTG at L 1 delays the gate
 
 .ends pump_slice
 

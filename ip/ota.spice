@@ -7,7 +7,7 @@ XMENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1
 * BETA MULTIPLIER
 XMB1 vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ tail density, weak to moderate inversion
 XMB2 vbp vbn rsource VSS sky130_fd_pr__nfet_01v8 L=1 W=40 nf=8 ad=11.6 as=11.6 pd=44.64 ps=54.64 $ K = 8: dVgs = n Ut ln 8 across RB, ~75 mV against Vt mismatch
-XRB rsource VSS VSS sky130_fd_pr__res_high_po w=0.35 l=76 $ sets ~0.9 uA, gm ~ 1/R; room for the output branches
+XRB rsource VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50.7 $ gm ~ 1/R; 2/3 of L 76 for 1.5x the current, since the drawn pump's switched load takes up to 16 uA from OUT at VIN 1.8 V
 XMB3 bias3 vbp VIN VIN sky130_fd_pr__pfet_01v8_lvt L=2 W=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ long, matched to XMB4
 XMB3C vbn vbpc bias3 VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=13 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ cascoded, so VIN barely moves the bias
 XMB4 bias4 vbp VIN VIN sky130_fd_pr__pfet_01v8_lvt L=2 W=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
@@ -22,7 +22,7 @@ XMST vbp start VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 ad=0.29 as=0.29 pd=2.58 p
 XMSTC vbpc start VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the bias cascodes
 
 * CASCODE BIAS
-XRP VIN pcsource VSS sky130_fd_pr__res_high_po w=0.35 l=185 $ ~0.2 V of headroom under each bias cascode
+XRP VIN pcsource VSS sky130_fd_pr__res_high_po w=0.35 l=123.3 $ ~0.2 V of headroom under each bias cascode; scaled with XRB
 XMPCD vbpc vbpc pcsource VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=13 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ cascode density at 1 uA
 XMPCS vbpc vbn VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
@@ -61,7 +61,7 @@ XMDN OUT pdrive VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=30 nf=6 ad=8.7 as=8.7 pd=3
 * overload, so the transfer curve does not fold back.
 XMCLR clampx vbp VIN VIN sky130_fd_pr__pfet_01v8_lvt L=2 W=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 1 uA
 XMCLRC vclamp vbpc clampx VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=13 ad=3.77 as=3.77 pd=26.58 ps=26.58
-XRCL vclamp clampd VSS sky130_fd_pr__res_high_po w=0.35 l=270 $ clamp gate a PTAT step above a Vgs
+XRCL vclamp clampd VSS sky130_fd_pr__res_high_po w=0.35 l=180 $ clamp gate a PTAT step above a Vgs; scaled with XRB
 XMCLD clampd clampd VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ L 2 pair with XMCLN for matching
 XMCLN VIN vclamp OUT VSS sky130_fd_pr__nfet_01v8 L=2 W=80 nf=8 ad=23.2 as=23.2 pd=84.64 ps=104.64 $ low clamp, >= 0.1 V under the full 1.5 x tail overload
 
@@ -76,7 +76,7 @@ XMOFFL vclamp ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145
 XMPULL OUT EN VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OUT to VIN, pass device off at enable
 
 * MILLER CAPACITOR
-* 34 x 38 um x 38 um, ~100 pF: gm/(2 pi Cc) ~ 1.8 MHz at typical, which the held loop carries with
+* 34 x 38 um x 38 um, ~100 pF: gm/(2 pi Cc) ~ 2.8 MHz at typical (ota_gain bench), which the held loop carries with
 * the nulling resistor below; a larger C_c slows the VOUT ramp at enable (C_c times the output current)
 * top plate on OUT, bottom plate on CCI, which the nulling resistor ties to CC
 XCC OUT CCI sky130_fd_pr__cap_mim_m3_1 w=38 l=38 m=34 mf=34 $ 34 unit cells of 38 um in one array; mf scales the kit's mismatch to the array

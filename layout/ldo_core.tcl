@@ -12,8 +12,8 @@ set SAMP_L    0.15
 set XFER_W    3.0    ;# transfer switch XMS
 set XFER_L    0.15
 set TG_L_E    0.35   ;# bootstrap transfer pfet XMTG, VE side
-set TG_L_G    0.5    ;# and VG side: its gate rises later, so VE lifts an entering slice first
-set CB_W      6.0    ;# bootstrap MIM side, um
+set TG_L_G    1.0    ;# and VG side: its gate rises later, so VE lifts an entering slice first
+set CB_W      8.0    ;# bootstrap MIM side, um (8.5 breaks capm.8 against the via2 beside it)
 
 # PITCHES
 set TP   0.56   ;# metal2 track pitch in a device row

@@ -21,7 +21,7 @@ MARGIN_MIN = 0.025  # 4 sigma of V_OS from mismatch
 # top of its range the pump delivers PUMP_LOSS*VIN less offset than VAIN - VR, and about none at
 # the bottom (benches/pump.sp on the extracted core, fast, VIN 1.8 V: 69 mV at VE 1.7 V). The divider's ratio is
 # A + PUMP_LOSS, so that V_OS = A*(VIN - VIN_TOP) holds where the light-load bound binds.
-PUMP_LOSS = 0.069
+PUMP_LOSS = 0.082
 
 SUMMARY = re.compile(r"^window (\S+) vdd=([0-9.]+): (.*)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
