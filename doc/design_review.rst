@@ -113,7 +113,9 @@ clean-clone CI run on commit 47e83ad (schematic).
      - held_alpha, held_offset_drift (pm bench, every corner, VIN 1.1 and 1.8 V)
      - schematic (pm bench on commit 31ca01e): α 0.78 to 0.85, drift 0.40 to 1.89 mV.
        Extracted (CI run on b029618): α 0.74 to 0.81 and drift 0.6 to 2.2 mV, except 172 mV at
-       fs_cold, VIN 1.1 V, where the bootstrapped switches pass too little (pending)
+       fs_cold, VIN 1.1 V, where the bootstrapped switches passed too little. With the 128 fF
+       bootstrap (whole signoff run on commit f0108d0, extracted): α 0.750 to 0.817, drift
+       0.56 to 2.31 mV at every corner and both VIN
    * - C2
      - The offset carried little of the low-VIN end, and W and A had not been sized together.
      - medium
@@ -125,11 +127,14 @@ clean-clone CI run on commit 47e83ad (schematic).
      - The ripple was the slices' entry kicks, with 7 % margin: VG lent 36 fC and dipped 8 mV
        at each entry.
      - high
-     - VG's transfer switch closes after VE's (its XMTG at L 0.5)
+     - VG's transfer switch closes after VE's (its XMTG at L 0.5 on the schematic, L 1 on the
+       drawn core, whose chain carries about 150 fF to VSS)
      - ripple, ripple_stretch; pump_pwell_forward for the floating B top
      - schematic (regulation bench, commit 77824b7): 2.50 to 3.30 mV over fs_cold and fast at
        both VIN, from 3.07 to 4.63 mV. Extracted (CI run on b029618): 3.0 to 13.4 mV, 8 of 10
-       points over 5 mV (pending)
+       points over 5 mV. Extracted with XMTG at L 1, the 128 fF bootstrap and the OTA at 1.5
+       times its bias (whole signoff run on commit f0108d0): 1.3 to 2.9 mV at VIN 1.1 V, 7.0 to
+       10.1 mV at 1.8 V (pending); a 5 MHz part comes from slices whose routes differ
    * - C4
      - The block benches had not been run at the crossings the ranges allow.
      - medium
@@ -146,5 +151,6 @@ clean-clone CI run on commit 47e83ad (schematic).
        n-well and from deep n-well to substrate, no diode
      - pump_pwell_forward on the extracted core (the switch's drain junction models the p-well
        to channel diode); well_diodes in ``signoff/pending``
-     - 0.170 V at worst (fast, 1.8 V; limit 0.35 V); no diode is extracted, so no run could
-       show a solver stall on one
+     - 0.170 V at worst (fast, 1.8 V; limit 0.35 V; CI run on b029618), 0.309 V at sf_hot,
+       1.8 V with XMTG at L 1 (whole signoff run on commit f0108d0); no diode is extracted, so
+       no run could show a solver stall on one

@@ -16,7 +16,7 @@ restores gate drive at low VIN. Every block is hand-written SPICE on sky130A tra
 | block | what it is |
 |---|---|
 | ota | self-biased recycling folded cascode, NMOS input, low output clamp, Miller capacitor to VOUT with a bypassed nulling resistor |
-| offset_ref | VR from an nfet_01v8 threshold, VAIN from a res_high_po divider, start-up; A = 0.075, and the divider adds the drawn pump's loss k = 0.069 (doc/design.md) |
+| offset_ref | VR from an nfet_01v8 threshold, VAIN from a res_high_po divider, start-up; A = 0.075, and the divider adds the drawn pump's loss k = 0.082 (doc/design.md) |
 | ldo_core | the drawn core: the offset pump (eight interleaved slices of two 3 pF MIM buckets, bootstrapped deep n-well switches) and the pass device (pfet_01v8_lvt, L 0.35 um, W 1040 um in 208 fingers); layout/ldo_core.tcl |
 | phase_gen | self-correcting Johnson counter, per-slice non-overlap, HOLD clock gate |
 
@@ -24,57 +24,61 @@ restores gate drive at low VIN. Every block is hand-written SPICE on sky130A tra
 
 Every figure below is from the extracted core (ldo_core drawn by layout/ldo_core.tcl, extracted
 by Magic with capacitance only; the OTA, the reference and the phase generator are schematics),
-from the whole `signoff run` of both configurations in the clean-clone CI run on commit b029618
-(68 minutes, empty HOME): the worst value over the locked corners and the VIN values each row
-names. Both verdicts of that run were SIGNOFF FAIL, because the misses below were not yet on the
-pending list; they are listed now, so the same figures should give SIGNOFF OPEN (not rerun). The drawn core is
-clean in DRC (the kit's KLayout deck and Magic's rules) and matches its schematic in LVS, and
-the planted layout fault is caught by LVS.
+from the whole `signoff run` of both configurations on commit f0108d0 in a working tree (70
+minutes for ldo.toml's rows): the worst value over the locked corners and the VIN values each
+row names. Both verdicts of that run were SIGNOFF FAIL because rows it met were still on the
+pending list (four of ldo.toml, one of ldo_core.toml); they are off it now. The row ota_loaded_gain_hot_low_vin was added after that run
+and its figures are from `signoff sim` of its bench at its two points. The drawn core is clean
+in DRC (the kit's KLayout deck and Magic's rules) and matches its schematic in LVS, and the
+planted layout fault is caught by LVS.
 
 | row | worst figure | where | limit | status |
 |---|---|---|---|---|
-| function_typical | 10.9 mV | typical, 1.2 V | ≤ 24 mV | met |
-| accuracy | 277 mV | fs_cold, 1.1 V | ≤ 24 mV | missed (pending); 30.3 mV at fast, 1.8 V; 7.5 to 21.8 mV at the 7 other points |
-| accuracy_mismatch (30 samples) | 12.9 mV | slow, 0 C, 1.1 V, 5 mA | ≤ 24 mV | met |
-| load_regulation | 61.6 mV/mA | fs_cold, 1.1 V | ≤ 2 mV/mA | missed (pending); 2.25 at fast, 1.8 V; 0.63 to 1.34 elsewhere |
-| load_step_settling (to 5 mV) | 2.19 us | fast, 1.8 V | ≤ 2 us | missed (pending); 0.61 to 1.86 us elsewhere |
-| ripple at 5 mA | 13.4 mV | fs_cold, 1.1 V | ≤ 5 mV | missed (pending); 8 of 10 points over 5 mV |
-| pm_light (held pump) | 57.4° | sf_hot, 1.8 V | ≥ 45° | met |
-| pm_heavy (held pump) | 84.5° | sf_hot, 1.8 V | ≥ 45° | met |
-| startup | 3.40 us | slow, 0 C, 1.1 V, 5 mA | ≤ 5 us | met |
-| quiescent_current | 108 uA | typical, 1.2 V | ≤ 300 uA | met |
-| gate_drive_limit (with the 15 mA pulse) | 0.913 V | slow, 1.1 V | ≤ 1.8 V | met |
-| ota_startup | 0.32 us | slow, 1.1 V | ≤ 2 us | met |
+| function_typical | 7.1 mV | typical, 1.2 V | ≤ 24 mV | met |
+| accuracy | 20.4 mV | fast, 1.8 V | ≤ 24 mV | met; 4.9 to 17.7 mV at the 9 other points |
+| accuracy_mismatch (30 samples) | 4.5 mV | slow, 0 C, 1.1 V, 5 mA | ≤ 24 mV | met |
+| load_regulation | 1.60 mV/mA | fast, 1.8 V | ≤ 2 mV/mA | met |
+| load_step_settling (to 5 mV) | 2.17 us | fast, 1.8 V | ≤ 2 us | missed (pending): the ripple leaves the 5 mV band; 0.49 to 1.37 us elsewhere |
+| ripple at 5 mA | 10.1 mV | fast, 1.8 V | ≤ 5 mV | missed (pending); 7.0 to 8.4 mV at the other corners at 1.8 V, 1.3 to 2.9 mV at 1.1 V |
+| pm_light (held pump) | 49.6° | sf_hot, 1.8 V | ≥ 45° | met |
+| pm_heavy (held pump) | 85.0° | sf_hot, 1.8 V | ≥ 45° | met |
+| startup | 2.48 us | slow, 0 C, 1.1 V, 5 mA | ≤ 5 us | met |
+| quiescent_current | 143 uA | typical, 1.2 V | ≤ 300 uA | met |
+| gate_drive_limit (with the 15 mA pulse) | 0.920 V | slow, 1.1 V | ≤ 1.8 V | met |
+| ota_startup | 0.44 us | fast, 1.1 V | ≤ 2 us | met |
 | reference_startup | 1.12 us | slow, 1.1 V | ≤ 2 us | met |
-| core_accuracy (ldo_core.toml) | 29.6 mV | fast, 1.8 V, 0.5 mA | ≤ 24 mV | missed (pending); 4.5 to 21.3 mV at the 11 other points |
-| low_vin_stretch (VIN 1.0 V, 2 mA) | 4.98 mV | slow, 0 C | ≤ 24 mV | met (stretch) |
-| ripple_stretch | 13.4 mV | fs_cold, 1.1 V | ≤ 2 mV | missed (stretch, gates nothing) |
+| core_accuracy (ldo_core.toml) | 20.4 mV | fast, 1.8 V, 0.5 mA | ≤ 24 mV | met by the item that simulates the extracted core; the extracted item is a tool row (pending) |
+| low_vin_stretch (VIN 1.0 V, 2 mA) | 2.75 mV | slow, 0 C | ≤ 24 mV | met (stretch) |
+| ripple_stretch | 10.1 mV | fast, 1.8 V | ≤ 2 mV | missed (stretch, gates nothing) |
 | model_load_regulation | none | | ≤ 25 % | open: the model is not built |
 
 Rows of the project's own configuration, on the same run:
 
 | row | worst figure | where | limit | status |
 |---|---|---|---|---|
-| pump_pwell_forward | 0.170 V | fast, 1.8 V | ≤ 0.35 V | met |
-| pump_oxide | 1.516 V | fs_cold, 1.8 V | ≤ 1.8 V | met |
+| pump_pwell_forward | 0.309 V | sf_hot, 1.8 V | ≤ 0.35 V | met |
+| pump_oxide | 1.673 V | fs_cold, 1.8 V | ≤ 1.8 V | met |
 | phase_recovery (from an illegal state) | 5 clocks | all corners | ≤ 8 | met |
 | phase_gap | 2.36 ns | fast, 1.1 V | ≥ 2 ns | met |
 | phase_hold | 0 edges | all | 0 | met |
 | pm_held_slices | 4 | typical, 1.1 V | 4 | met |
-| held_alpha | 0.738 | fast, 1.1 V | ≥ 0.45 | met |
-| held_offset_drift | 172 mV | fs_cold, 1.1 V | ≤ 5 mV | missed (pending); 0.6 to 2.2 mV elsewhere |
-| ota_loaded_gain | 46.1 dB | slow | ≥ 46 dB | met |
-| accuracy_mismatch_high_vin (30 samples) | 42.1 mV | fast, 70 C, 1.8 V, 0.5 mA | ≤ 24 mV | missed (pending); every sample 25.0 to 42.1 mV |
-| short_gate_drive (VOUT held near 0 V) | 1.581 V | slow, 1.8 V | ≤ 1.8 V | met |
-| enable_overshoot | 69.3 mV | fast, 1.8 V | ≤ 24 mV | missed (pending); 17.7 to 26.4 mV elsewhere |
+| held_alpha | 0.750 | fast, 1.1 V | ≥ 0.45 | met |
+| held_offset_drift | 2.31 mV | fast, 1.8 V | ≤ 5 mV | met |
+| ota_loaded_gain | 48.4 dB | slow | ≥ 46 dB | met |
+| ota_loaded_gain_hot_low_vin | 45.9 dB | fs, 70 C, res and cap high, 1.1 V | ≥ 46 dB | missed (pending); 48.7 dB at ff, 70 C, 1.1 V |
+| accuracy_mismatch_high_vin (30 samples) | 23.999 mV | fast, 70 C, 1.8 V, 0.5 mA | ≤ 24 mV | met, with 1 uV to spare; 17.4 to 24.0 mV over the samples |
+| short_gate_drive (VOUT held near 0 V) | 1.548 V | slow, 1.8 V | ≤ 1.8 V | met |
+| enable_overshoot | 136.8 mV | fast, 1.8 V | ≤ 24 mV | missed (pending); 12.0 to 17.7 mV elsewhere |
 
 The schematic met every gating row before the core was drawn (clean-clone CI run on commit
-47e83ad). The drawn core's parasitics are what the misses come from: its long routes give M
-and BT 22 to 30 fF each to VSS and couple neighbouring slices, the switched load on VE doubles
-to 10 to 12 uS, and at fs_cold, VIN 1.1 V the bootstrapped switches lose so much gate drive to
-the extracted node capacitance that the pump no longer carries VE to VG (doc/failures.md). A
-larger bootstrap capacitor mends the last in a pump-bench run and is not yet signed off. The two
-planted faults of ldo.toml and the layout fault of ldo_core.toml were caught on the same run.
+47e83ad). On the drawn core, three changes won back accuracy and load regulation
+(doc/failures.md): a 128 fF bootstrap capacitor (the bootstrapped gates lost drive to the
+extracted node capacitance at fs_cold, VIN 1.1 V), the reference's divider at the drawn
+pump's loss (ratio 0.157), and the OTA at 1.5 times its bias current, against a switched load
+on VE of about 10.5 uS. The ripple at VIN 1.8 V is not yet won back: its 40 MHz part comes from
+the slices' entries, its 5 MHz part from slices whose routes across the common-centroid array
+differ, and the settling row misses through the same ripple. The two planted faults of ldo.toml
+and the layout fault of ldo_core.toml were caught on the same run.
 
 ## Sign-off
 

@@ -25,12 +25,12 @@ A = 0.075: V_OS,top = −52.5 mV and V_OS,bottom = V_OS,top + 0.031·VIN at VIN 
 
 | block | bench | crossing | figure | value | limit | status |
 |---|---|---|---|---|---|---|
-| ota | ota_gain | ss_cold | gain_loaded_db (ota_loaded_gain) | 46.9 dB | ≥ 46 dB | met |
-| ota | ota_gain | ff_hot | gain_loaded_db (ota_loaded_gain) | 45.3 dB | ≥ 46 dB | **missed** |
-| ota | ota_gain | ss_rc_low | gain_loaded_db (ota_loaded_gain) | 47.8 dB | ≥ 46 dB | met |
-| ota | ota_gain | ff_rc_high | gain_loaded_db (ota_loaded_gain) | 44.4 dB | ≥ 46 dB | **missed** |
-| ota | ota_gain | fs_hot | gain_loaded_db (ota_loaded_gain) | 43.8 dB | ≥ 46 dB | **missed** |
-| ota | ota_gain | sf_cold | gain_loaded_db (ota_loaded_gain) | 46.0 dB | ≥ 46 dB | met |
+| ota | ota_gain | ss_cold | gain_loaded_db (ota_loaded_gain) | 49.1 dB | ≥ 46 dB | met (rerun, see below) |
+| ota | ota_gain | ff_hot | gain_loaded_db (ota_loaded_gain) | 47.8 dB | ≥ 46 dB | met (rerun, see below) |
+| ota | ota_gain | ss_rc_low | gain_loaded_db (ota_loaded_gain) | 50.0 dB | ≥ 46 dB | met (rerun, see below) |
+| ota | ota_gain | ff_rc_high | gain_loaded_db (ota_loaded_gain) | 47.0 dB | ≥ 46 dB | met (rerun, see below) |
+| ota | ota_gain | fs_hot | gain_loaded_db (ota_loaded_gain) | 46.8 dB | ≥ 46 dB | met (rerun, see below) |
+| ota | ota_gain | sf_cold | gain_loaded_db (ota_loaded_gain) | 48.3 dB | ≥ 46 dB | met (rerun, see below) |
 | ota | ota_startup | ss_cold | t_start_us (ota_startup) | 0.32 us | ≤ 2 us | met |
 | ota | ota_startup | ff_hot | t_start_us (ota_startup) | 0.19 us | ≤ 2 us | met |
 | ota | ota_startup | ss_rc_low | t_start_us (ota_startup) | 0.32 us | ≤ 2 us | met |
@@ -109,15 +109,25 @@ A = 0.075: V_OS,top = −52.5 mV and V_OS,bottom = V_OS,top + 0.031·VIN at VIN 
 Regulation holds at every crossing. The whole regulator's steady bench gives at most 9.5 mV of
 error (fs_hot, 0.5 mA) against the 24 mV row.
 
-Two things are missed:
+The ota_gain rows of the table are from a rerun, `make cross-ota_gain` on commit f0108d0
+(schematic OTA at 1.5 times its first bias current, which the extracted pump's switched load
+asked for; doc/failures.md). One thing is missed, and one was missed before that rerun:
 
-- The OTA's loaded gain falls below its 46 dB budget when the transistors are fast and hot at
-  VIN 1.1 V: 45.3 dB at ff_hot, 44.4 dB at ff_rc_high and 43.8 dB at fs_hot. At the locked
-  fast corner the same bench runs at VIN 1.8 V, where there is more headroom for the output
-  stage, and the row passes (46.1 dB worst, at slow). The budget only serves load regulation
-  and accuracy, and both steady figures at these crossings are within 9.5 mV, but the
-  budget row itself is missed. We did not mend the OTA within this study, so the case is
-  listed for the pending list rather than kept as a row.
+- Mended by the rerun: the OTA's loaded gain fell below its 46 dB budget when the transistors
+  were fast and hot at VIN 1.1 V: 45.3 dB at ff_hot, 44.4 dB at ff_rc_high and 43.8 dB at
+  fs_hot (commit 7b99c84); at 1.5 times the bias it is 46.8 dB at fs_hot and 47.0 to 50.0 dB
+  at the other crossings. The locked fast corner runs the bench at VIN 1.8 V, where the output
+  stage has more headroom, so the case is kept as the row ota_loaded_gain_hot_low_vin of
+  signoff/ldo.toml: the locked fast and fs_cold corners moved to 70 C and VIN 1.1 V (their
+  passives stay low and high). It gives 48.7 dB at ff and 45.9 dB at fs with res and cap high,
+  0.1 dB short, so the row is pending (`signoff sim signoff/ldo.toml ota_gain --corner
+  fast,fs_cold --at vdd=1.1 --at temp=70`, a working copy of commit f0108d0 with the bench's
+  nodeset, schematic OTA). At that point the bench's DC solve first found the self-biased
+  OTA's second, starved state (vbn 0.49 V, 15 uA, 33.1 dB); the enable edge and the supply
+  ramp of ota_startup both start it to 88.9 uA there, and the steady bench regulates within
+  17.9 mV, so the gain bench now sets a nodeset on vbn at its running value, which leaves the
+  figures at the locked corners unchanged to the last digit. The OTA before the 1.5 times bias
+  gave 42.7 dB there (same run on commit 5823586, no nodeset).
 - At fs_hot the pass device needs only 0.129 V of Vsg at 0.5 mA, so with V_OS,top = −52.5 mV
   the OTA must lift VE to about 1.02 V, above its 1.0 V linear top. The window rule misses by
   24 mV. Regulation survives because the OTA output reaches 1.08 V into the pump's load with

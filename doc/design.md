@@ -3,7 +3,7 @@
 cueshift-ldo regulates 0.8 V for a SKY130 digital core rail at 0.5 to 5 mA from VIN 1.1 to 1.8 V,
 0 to 70 C. The error amplifier (`ota`) drives VE. The offset pump (subcircuits `pump_slice` and `pump_bsw` in `ldo_core`) carries VE to the
 pass gate VG through series buckets that hold −VR and +VAIN, so VG = VE + VAIN − VR less the
-pump's loss. With VR = 1.8·A and VAIN = (A + k)·VIN, where k is the pump's loss (0.069 on the
+pump's loss. With VR = 1.8·A and VAIN = (A + k)·VIN, where k is the pump's loss (0.082 on the
 drawn core), the delivered offset is V_OS = A·(VIN − 1.8 V) with VE at the top of its range
 (see the pump's loss below). The offset
 reference (`offset_ref`) makes VR from an nfet_01v8 threshold and VAIN from a poly divider. The phase generator (`phase_gen`)
@@ -37,7 +37,7 @@ never needs a p-well of its own. M is grounded by its own sample switch.
 
 The transfer switches are nfet_01v8 in deep n-well. Each switch's p-well and its bootstrap
 reference sit on the bucket side, which is the lower node while the slice samples (VR, VAIN),
-so no junction forward-biases when VE or VG is high. The bootstrap capacitor (72 fF MIM) is
+so no junction forward-biases when VE or VG is high. The bootstrap capacitor (128 fF MIM, four times the 30 fF that its nodes carry as drawn) is
 charged to VIN while the slice samples and is placed between the bucket node and the gate in
 transfer, so the gate rides about 0.85·VIN above the channel and every oxide stays within VIN.
 
@@ -76,6 +76,11 @@ through 2 kohm, a 5 pF stand-in for the gate) it was 71 mV at VIN 1.8 V with VE 
   low the offset then lies up to 0.069·VIN above the law, 76 mV at VIN 1.1 V, against the
   heavy-load bound's 0.19 V. The routes that carry the loss are long because the buckets of a
   slice sit at opposite corners of the common-centroid array.
+- With the 128 fF bootstrap the same bench delivers −15 mV at fast, VIN 1.8 V, VE 1.7 V, and
+  VE then had to sit at its top at 0.5 mA (doc/failures.md, the extracted core at VIN 1.8 V).
+  The divider's ratio is now A + 0.082 = 0.157 (XRTOP 384.3 um, XRBOT 73.4 um), which lifts
+  VAIN by 23 mV at VIN 1.8 V. With VE low the offset lies up to 0.082·VIN above the law, and the
+  heavy-load bound at slow, VIN 1.1 V keeps 0.13 V by the window rule.
 
 ### Held pump
 
@@ -91,11 +96,14 @@ that the pm bench reads (its tone phasors remove a window's mean but not a ramp)
 When a slice enters transfer, its chain is lifted from the sample levels by VE − VR, which
 charges the parasitics of C's plate and B's shield on CT, of M and of BT. If both transfer
 switches close together, VG lends about half of that charge and dips 8 mV (fs_cold, VIN 1.1 V,
-schematic). VG's switch therefore closes slightly after VE's: its bootstrap transfer pfet XMTG
-is at L 0.5 against 0.35 on the VE side. A longer delay would cut the dip further, but B's top
+schematic). VG's switch therefore closes after VE's: its bootstrap transfer pfet XMTG is at L 1
+against 0.35 on the VE side (L 0.5 on the schematic, where the chain carried less). On the
+extracted core, whose chain carries about 150 fF to VSS, L 0.5 let VG dip 53 mV at each entry
+and L 1 24 mV (pump bench, fast, VIN 1.8 V). A longer delay gives no smaller dip, and B's top
 then floats above a lagging VG after fast VE steps and forward-biases the switch's p-well
-(0.41 V at L 1, pump bench, fast, VIN 1.8 V). At VIN 1.8 V the remaining ripple is VE's own dip,
-which grows with VE − VR.
+(0.39 V at L 1.5 against 0.29 V at L 1, same bench). At VIN 1.8 V the remaining ripple is a
+40 MHz tone from the entries and a 5 MHz tone from slices that do not deliver the same offset
+(doc/failures.md).
 
 The buckets return the charge they lost to the reference when they sample again, up to about
 10 uA at VIN 1.8 V. The reference's output resistors are 1.8 kohm so that this moves VR by
@@ -112,7 +120,7 @@ pass device's Vsg at 0.5 and 5 mA, VR, VAIN and the window for V_OS:
     VIN − 0.1 V − V_OS,bottom ≤ 1.8 V                           (oxide, VE on its low clamp)
 
 with V_OS,top = A·(VIN − 1.8 V) and V_OS,bottom = V_OS,top + k·VIN (the pump's loss above;
-scripts/window.py now holds the drawn core's k = 0.069, and the table below was made with 0.031).
+scripts/window.py now holds the drawn core's k = 0.082, and the table below was made with 0.031).
 ΔV_top is the OTA's top headroom (its output stage is linear to VIN − 0.1 V), and VE_min its
 linear floor above the 0.1 V clamp. A is the largest slope, in steps of 0.005, for which every
 margin that depends on A (the rows at VIN 1.1 V) is at least 25 mV, the 4σ spread of V_OS from
@@ -186,18 +194,20 @@ through the capm), on top of the MIM device itself.
 
 ### Budgets on the drawn core
 
-The plan's budgets, restated where the pump changed. Figures are from the clean-clone CI run
-on commit b029618 (extracted core) unless the row names another run.
+The plan's budgets, restated where the pump changed. Figures are from the whole signoff run on
+commit f0108d0 (working tree, extracted core) unless the row names another run.
 
 | quantity | plan | now | note |
 |---|---|---|---|
-| switched load g_sc | 3 uS | 10.5 to 12.5 uS (pump bench, fast and fs_cold, extracted) | 4.6 to 5.0 uS on the schematic (commit 77824b7) |
-| pump loss at the top of VE | none | 0.069·VIN, carried by the divider (ratio 0.144) | 0.031·VIN on the schematic |
-| α, held pump at 0.5 mA | ≥ 0.45 | 0.74 to 0.81 | held_alpha |
-| held offset drift | not budgeted | 0.6 to 2.2 mV, 172 mV at fs_cold, 1.1 V | held_offset_drift, pending |
-| ripple at 5 mA | ≤ 3 mV | 3.0 to 13.4 mV | ripple, pending |
-| phase margin, held | ≥ 55° | 57.4° light, 84.5° heavy | pm_light, pm_heavy |
-| bootstrap capacitor | not budgeted | 72 fF against about 30 fF extracted on its nodes | 128 fF tried, see doc/failures.md |
+| switched load g_sc | 3 uS | about 10.5 uS (pump bench, every corner, extracted; working copies of commit 5823586) | 4.6 to 5.0 uS on the schematic with wire-load estimates (commit 77824b7) |
+| pump loss at the top of VE | none | 0.082·VIN, carried by the divider (ratio 0.157) | 0.031·VIN on the schematic |
+| OTA bias | not budgeted | 1.5 times the first (XRB 50.7 um); gm 1.5 to 2.1 mS (ota_gain bench) | the switched load takes up to 16 uA from VE at VIN 1.8 V |
+| α, held pump at 0.5 mA | ≥ 0.45 | 0.750 to 0.817 | held_alpha |
+| held offset drift | not budgeted | 0.56 to 2.31 mV | held_offset_drift |
+| ripple at 5 mA | ≤ 3 mV | 1.3 to 2.9 mV at VIN 1.1 V, 7.0 to 10.1 mV at 1.8 V | ripple, pending |
+| phase margin, held | ≥ 55° | 49.6° light, 85.0° heavy (sf_hot, 1.8 V) | below the plan's 55° budget, within the rows' 45°; 57.4° light before the OTA's bias rose |
+| bootstrap capacitor | not budgeted | 128 fF against about 30 fF extracted on its nodes | 72 fF lost the gate drive at fs_cold, 1.1 V |
+| quiescent current | ≤ 300 uA | 143 uA (typical, 1.2 V) | 108 uA before the OTA's bias rose |
 
 ## Logic
 
@@ -211,10 +221,10 @@ come with the trim of the offset slope, which is the first digital block.
 | item | plan | here | reason |
 |---|---|---|---|
 | bucket bottom plates | third transfer switch between C and B | shared bottom node M | one switch fewer per slice, no extra p-well |
-| OTA C_c | ≈ 30 pF | 100 pF (34 MIM of 38 um) in series with 300 ohm, which 30 pF bypasses above 18 MHz | gm of 1.0 to 1.6 mS cuts the switched-load error g_sc·(VE − VR)/gm; 100 pF keeps the enable ramp within the start-up row; the resistor's zero holds the held-loop margin at VIN 1.8 V, and the bypass keeps VE held against the pump's entry kicks |
+| OTA C_c | ≈ 30 pF | 100 pF (34 MIM of 38 um) in series with 300 ohm, which 30 pF bypasses above 18 MHz | gm of 1.5 to 2.1 mS (ota_gain bench, slow to fast, at 1.5 times the first bias) cuts the switched-load error g_sc·(VE − VR)/gm; 100 pF keeps the enable ramp within the start-up row; the resistor's zero holds the held-loop margin at VIN 1.8 V, and the bypass keeps VE held against the pump's entry kicks |
 | OTA topology | folded cascode | recycling folded cascode with a mirror output stage | 1.45× the transconductance for the same current, output to VIN − 0.1 V |
 | OTA high clamp | VIN − 0.1 V | none | a clamp that holds the overload leaks enough at VIN − 0.1 V to cost the gain there; the pump carries VE to VG below VIN |
-| A | 0.17 to 0.2 | 0.075 (VR 0.135 V), divider ratio 0.144 | window rule above; the divider carries the drawn pump's loss of 0.069·VIN |
+| A | 0.17 to 0.2 | 0.075 (VR 0.135 V), divider ratio 0.157 | window rule above; the divider carries the drawn pump's loss of 0.082·VIN |
 | pass W | ≈ 1200 um | 1040 um in 208 fingers | the light-load turn-down at fast binds (window above), and a smaller device lifts Vsg there |
 | bucket B | MIM over substrate | MIM over a shield tied to C's top | its bottom plate then sits across C and takes no charge from VG at each entry |
 | reference outputs | not given | 1.8 kohm from each buffer to its decoupling array | the buckets return up to 10 uA; 5 kohm moved VR 30 mV |

@@ -306,12 +306,13 @@ runs were not kept.
   against the 72 fF capacitor (the schematic's estimates were 14 fF). At VIN 1.1 V and 0 C the
   switch then passes so little in a transfer phase that CT reaches only 0.69 V of VE's 1.0 V,
   and VG stays at 0.65 V.
-  Fix, tried and not yet signed off: the bootstrap capacitor at 8 x 8 um (128 fF) with
-  CB_W = 8.0 in the layout. In a working copy of commit b029618 the drawn core stays clean in
-  DRC and LVS, and the pump bench on the extracted core gives V_OS = -48 mV at fs_cold,
-  VIN 1.1 V, with oxide 1.62 V and p-well forward bias 0.20 V at fast, VIN 1.8 V, within their
-  rows; g_sc is 10.5 uS. An 8.5 um capacitor broke Magic's capm.8 rule against the slice's via2.
-  The whole configuration has not been rerun with it.
+  Fix: the bootstrap capacitor at 8 x 8 um (128 fF), CB_W = 8.0 in the layout. The drawn core
+  stays clean in DRC and LVS, and the pump bench on the extracted core gives V_OS = -48 mV at
+  fs_cold, VIN 1.1 V, with oxide 1.62 V and p-well forward bias 0.20 V at fast, VIN 1.8 V; g_sc
+  is 10.5 uS. The regulation bench at fs_cold, VIN 1.1 V then gives an error of 13.9 mV and
+  1.21 mV/mA (`signoff sim signoff/ldo.toml regulation --at vdd=1.1,1.8`, working copy of commit
+  5823586 with the capacitor changed, extracted). An 8.5 um capacitor broke Magic's capm.8 rule
+  against the slice's via2.
 
 - Symptom: on the extracted core the ripple at 5 mA is 3.0 to 13.4 mV (8 of 10 points over
   5 mV), settling 2.19 us and the enable overshoot 69 mV at fast, VIN 1.8 V, and every sample of
@@ -322,3 +323,64 @@ runs were not kept.
   the long CT, M and BT routes described above, so each entry moves more charge through VE and VG.
   Fix: not yet; the rows are in signoff/pending. The next step is a layout with each slice's
   buckets nearer its switches.
+
+## The extracted core at VIN 1.8 V
+
+Runs in this section are `signoff sim signoff/ldo.toml BENCH --corner ... --at vdd=...` on working
+copies of commit 5823586 with the changes named, extracted ldo_core, schematic OTA, reference
+and phase generator.
+
+- **Entry kick.** Symptom: the pump bench, which holds VE through 100 ohm, shows VG dipping
+  53 mV at each slice entry at fast, VIN 1.8 V, against 21 mV with the schematic ldo_core in
+  the same deck. Cause: written out around one entry, both bootstrapped gates rise within
+  0.3 ns of each other, so VG lends charge to the slice's chain before VE has lifted it; with
+  the extracted netlist edited in a copy, dropping the CT caps to VSS and VIN cut the dip to
+  30 mV, dropping those of M and BT to 40 mV, and dropping cross-slice coupling only to 46 mV.
+  Fix: the VG side's XMTG at L 1 (was 0.5): the dip is 24 to 27 mV at VIN 1.8 V and 10 to
+  13 mV at 1.1 V; the p-well forward bias rises to 0.33 V at sf_hot, VIN 1.8 V, inside its
+  0.35 V row. L 1.5 and 2 gave no smaller dip and 0.39 and 0.42 V of forward bias. The VOUT
+  ripple at 5 mA moved little (11.3 to 9.7 mV at fast, 8.9 to 7.6 mV at typical, VIN 1.8 V).
+- **Light load at the top of VE.** Symptom: at fast, VIN 1.8 V, 0.5 mA, VOUT settles at
+  834 mV, 17 mV above its 5 mA value (accuracy 37.9 mV, load regulation 3.9 mV/mA, with the
+  128 fF bootstrap). Cause: the drawn pump delivers -15 mV there with VE at 1.70 V (pump
+  bench), 10 mV inside the window rule's bound of -25 mV there, so VE sits near its top,
+  where the OTA's gain falls (gain_top_db 30.8 dB at fast in the ota_gain bench, with the OTA
+  change below). Fix: the
+  divider ratio at 0.157 (the drawn loss taken as 0.082·VIN, XRTOP 384.3 um, XRBOT 73.4 um),
+  which raises VAIN by 23 mV at VIN 1.8 V and 14 mV at 1.1 V (from the ratio); the regulation bench gives 828 mV at
+  0.5 mA, 2.7 mV/mA. By the window rule with k = 0.082 the heavy-load bound at slow,
+  VIN 1.1 V keeps 0.13 V (0.15 V with k = 0.069; Vsg figures of the schematic table in
+  doc/design.md).
+- **VOUT high at VIN 1.8 V at every corner.** Symptom: VOUT sits 11 to 19 mV above 0.8 V at
+  5 mA at every corner at VIN 1.8 V, and 3 to 6 mV at 1.1 V. Cause: the extracted pump's
+  switched load of about 10.5 uS draws g_sc·(VE − VR), up to 16 uA, from the OTA's output;
+  at an OTA transconductance of about 1.2 mS (1.77 mS after the change below, ota_gain bench,
+  typical) that is a 13 mV input error, and it scales with VE. Fix: the OTA's bias at 1.5 times its current (XRB 50.7 um, XRP and XRCL scaled with it,
+  so the cascode headroom and the clamp level stay): the accuracy at VIN 1.8 V is 20.4 mV at
+  fast, 17.7 mV at fs_cold and 14.1 mV at typical, load regulation at most 1.6 mV/mA, the
+  loaded gain 48.4 dB at slow (was 46.1 dB), and pm_light 49.6° at sf_hot, VIN 1.8 V (was
+  57.4°).
+- **Ripple at VIN 1.8 V.** Symptom: 7 to 10 mV at 5 mA at VIN 1.8 V, where VIN 1.1 V gives
+  2.3 to 2.9 mV; settling at fast, VIN 1.8 V reads 2.17 us because the ripple itself leaves the
+  5 mV band. Cause, from VOUT, VG, VE and VR written out over the 6.2 to 7.0 us window at
+  typical, VIN 1.8 V (a copy of that run's deck): VOUT's 7.6 mV peak to peak holds a 40 MHz tone
+  (the entries) and a 5 MHz tone with its harmonics of about the same size. 5 MHz is one slice's
+  period, so the slices do not deliver the same offset: the common-centroid array gives slices
+  0 and 7 routes of about 430 um across the middle channel and slices 3 and 4 about 60 um, and
+  their parasitics differ by 8 fF on BT and 13 fF on CT. VR carries 9 mV peak to peak from the
+  buckets' return charge. Fix: not yet; routes of equal length for every slice, or a narrower
+  slice so that the column pitch falls from 61 um to the buckets' 36.5 um, are the mends at the
+  cause.
+
+- **A starved DC state of the OTA's bias.** Symptom: at fs, 70 C, res and cap high, VIN 1.1 V
+  the ota_gain bench printed 33.1 dB, gm 0.19 mS and 17 uA with the OTA at 1.5 times its bias
+  (42.7 dB and 55 uA before). Cause: the bench's DC solve landed in a second state of the
+  self-biased loop: vbn 0.49 V, vbp 0.09 V and vbpc 0.97 V, so the bias cascodes XMB3C and
+  XMB4C are nearly off and starve the mirror, while vbn is high enough for XMSN to hold the
+  start-up off. With XRP back at 185 um the solve lands there too. In transient the start-up
+  takes the OTA out of it: ota_startup gives 88.9 uA after the enable edge and after the supply
+  ramp at the same point, and the steady bench regulates within 17.9 mV at 0.5 mA. Fix: the
+  gain bench sets a nodeset on each OTA's vbn at 0.56 V; it then gives 89.4 uA and 45.9 dB
+  there, and the same figures as before at the locked corners. The start-up's release
+  threshold is still set by vbn alone; a start-up that also watches the cascode bias would
+  rule the state out, and is not built.
