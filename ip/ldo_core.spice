@@ -9,7 +9,7 @@
 XMS D G S S sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ~400 ohm at Vgs 1 V, 4 slices in parallel
 
 * bootstrap capacitor
-XCB T BT sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 128 fF: about four times the ~30 fF that G, T and BT carry as drawn, so Vgs stays ~0.8 VIN at fs, 0 C, VIN 1.1 V
+XCB T BT sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 128 fF: about four times the ~30 fF that G, T and BT carry as drawn; 72 fF left the switch too little drive at fs, 0 C, VIN 1.1 V
 
 * off phase: cap to VIN, gate and bottom plate to VSS
 XMB0 BT ONB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

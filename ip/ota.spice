@@ -23,7 +23,7 @@ XMSTC vbpc start VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 ad=0.29 as=0.29 pd=2.58
 
 * CASCODE BIAS
 XRP VIN pcsource VSS sky130_fd_pr__res_high_po w=0.35 l=123.3 $ ~0.2 V of headroom under each bias cascode; scaled with XRB
-XMPCD vbpc vbpc pcsource VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=13 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ cascode density at 1 uA
+XMPCD vbpc vbpc pcsource VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=13 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ cascode density at the unit current
 XMPCS vbpc vbn VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * INPUT PAIR AND TAIL
@@ -59,7 +59,7 @@ XMDN OUT pdrive VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=30 nf=6 ad=8.7 as=8.7 pd=3
 * voltage (slope 1/Ut), so the full overload is taken above 0.1 V. No high clamp: one that takes
 * the overload at VIN - 0.04 V leaks tens of uS at VIN - 0.1 V. The reference does not move in
 * overload, so the transfer curve does not fold back.
-XMCLR clampx vbp VIN VIN sky130_fd_pr__pfet_01v8_lvt L=2 W=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 1 uA
+XMCLR clampx vbp VIN VIN sky130_fd_pr__pfet_01v8_lvt L=2 W=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ the unit current
 XMCLRC vclamp vbpc clampx VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=13 ad=3.77 as=3.77 pd=26.58 ps=26.58
 XRCL vclamp clampd VSS sky130_fd_pr__res_high_po w=0.35 l=180 $ clamp gate a PTAT step above a Vgs; scaled with XRB
 XMCLD clampd clampd VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ L 2 pair with XMCLN for matching
