@@ -177,7 +177,7 @@ build/layout/ldo_core.gds; `make layout-png` redraws doc/ldo_core.png.
 - Pass device: one row of 208 fingers, sources to a VIN strap, drains to a VOUT strap, gates to a
   metal2 strap, n-well ring on VIN; XMOFF beside it.
 - ldo_core.area_um2 = 1.7319e5 (clean-clone CI run on commit b029618; 1.7149e5 on commit 07249bd,
-  before the L 1 and L 0.5 devices). The column pitch (56 um) is set by the slice, not by the
+  before the L 1 and L 0.5 devices). The column pitch (61 um, from the slice's width in make layout's log) is set by the slice, not by the
   29 um units.
 
 A size change: edit the constants at the top of the script and the same size in

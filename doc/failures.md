@@ -363,7 +363,8 @@ and phase generator.
 - **Ripple at VIN 1.8 V.** Symptom: 7 to 10 mV at 5 mA at VIN 1.8 V, where VIN 1.1 V gives
   2.3 to 2.9 mV; settling at fast, VIN 1.8 V reads 2.17 us because the ripple itself leaves the
   5 mV band. Cause, from VOUT, VG, VE and VR written out over the 6.2 to 7.0 us window at
-  typical, VIN 1.8 V (a copy of that run's deck): VOUT's 7.6 mV peak to peak holds a 40 MHz tone
+  typical, VIN 1.8 V (a copy of the regulation deck of the run with the divider change and the
+  first OTA bias): VOUT's 7.6 mV peak to peak holds a 40 MHz tone
   (the entries) and a 5 MHz tone with its harmonics of about the same size. 5 MHz is one slice's
   period, so the slices do not deliver the same offset: the common-centroid array gives slices
   0 and 7 routes of about 430 um across the middle channel and slices 3 and 4 about 60 um, and
