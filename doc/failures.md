@@ -385,3 +385,21 @@ and phase generator.
   there, and the same figures as before at the locked corners. The start-up's release
   threshold is still set by vbn alone; a start-up that also watches the cascode bias would
   rule the state out, and is not built.
+- **The window bench stalls on the extracted core.** Symptom: `signoff sim signoff/ldo.toml window
+  --corner typical` (working copy of commit 5823586 with the divider at 0.157) was still in
+  dynamic gmin stepping after 19 minutes, and was stopped. Cause: not shown by a run; the bench's
+  operating point carries the whole extracted core. Fix: none yet. No row uses the bench, but
+  `make window` (scripts/window.py) therefore does not run on the extracted core; the window
+  table in doc/design.md is from the schematic.
+- **Enable overshoot at VIN 1.8 V.** Symptom: VOUT rises to 0.936 V after the enable edge at
+  fast, VIN 1.8 V, 0.5 mA (enable_overshoot 136.8 mV; 69.3 mV with the OTA at its first bias,
+  CI run on b029618). Cause, from VOUT, VG, VE, VR and VAIN written out over the first 2.5 us (a
+  copy of the regulation deck at fast, VIN 1.8 V, with the OTA at 1.5 times its bias, extracted
+  core): the reference's VAIN rises more slowly than VR (0.11 V against 0.21 V at 0.5 us, 0.25 V
+  and 0.15 V when settled), so the pump's offset VAIN − VR stays tens of mV below zero for
+  the first microsecond. VE is at its top (1.86 V at 0.5 us, lifted above VIN through C_c as
+  VOUT rises), yet VG stays at 1.65 V, below
+  the 1.68 V that turns the pass device down to 0.5 mA, and VOUT climbs until VAIN catches up
+  at about 1.3 us. The OTA at its higher bias brings VOUT up sooner, before the reference has
+  settled. Fix: not yet. A VAIN buffer that starts with VR, or a pump held until the
+  reference is ready, is the mend at the cause.
