@@ -30,7 +30,9 @@ row names. Both verdicts of that run were SIGNOFF FAIL because rows it met were 
 pending list (four of ldo.toml, one of ldo_core.toml); they are off it now. The row ota_loaded_gain_hot_low_vin was added after that run
 and its figures are from `signoff sim` of its bench at its two points. The drawn core is clean
 in DRC (the kit's KLayout deck and Magic's rules) and matches its schematic in LVS, and the
-planted layout fault is caught by LVS.
+planted layout fault is caught by LVS. The clean-clone `.ci/run` on commit ab5fa25 (empty HOME,
+60 minutes) gave the same figures, the new row's included, and SIGNOFF OPEN on both
+configurations.
 
 | row | worst figure | where | limit | status |
 |---|---|---|---|---|

@@ -79,3 +79,11 @@ the 30-minute aim and 52 minutes inside the 120-minute limit. The steady bench i
 of the cost: its 4.5 us deck waits 3.7 us for start-up at slow and 5 mA before its final-value
 window, and that wait is the first place to cut.
 
+
+The clean-clone `.ci/run` on commit ab5fa25 (empty HOME, 8 cores; the OTA at 1.5 times its
+bias, the 128 fF bootstrap, and the new row ota_loaded_gain_hot_low_vin) took 60 minutes: the
+spec check of ldo.toml 3202 s and its faults 32 s, then ldo_core.toml with DRC 30 s, LVS and
+extraction 11 s, core_accuracy 339 s and the layout fault 6 s. Its figures equal those of the
+whole `signoff run` on commit f0108d0 in a working tree, which took 4190 s for ldo.toml's spec
+check while other runs shared the machine. The run minutes by bench were not measured for this
+run. CI is 30 minutes over the aim and 60 minutes inside the limit.
