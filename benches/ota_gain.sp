@@ -44,10 +44,6 @@ VOH outg mid 0
 VCCG ccg_s 0 0.8
 RCCG ccg ccg_s 1k
 
-* The self-biased OTA has a second, starved operating point (vbn near 0.49 V, 15 uA) that a DC
-* solve from zero can land in at fs, 70 C, res high, VIN 1.1 V; the start-up takes it out in
-* every transient (ota_startup). This sets the solver's first guess at the running bias.
-.nodeset v(xl.vbn)=0.56 v(xt.vbn)=0.56 v(xu.vbn)=0.56 v(xg.vbn)=0.56
 .control
 save all
 dc VP 0.75 0.85 0.5m

@@ -4,7 +4,7 @@ VINA vina_s 0 {vdd}
 RINA vina_s vina 1
 VENA ena_s 0 PWL(0 0 0.5u 0 0.6u {vdd})
 RENA ena_s ena 1k
-XRA vina 0 ena vra vaina offset_ref
+XRA vina 0 ena vra vaina rdya offset_ref
 XCRA vra 0 sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 XCAA vaina 0 sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
@@ -12,7 +12,7 @@ XCAA vaina 0 sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 VINB vinb_s 0 PWL(0 0 0.5u 0 5.5u {vdd})
 RINB vinb_s vinb 1
 RENB vinb enb 1k
-XRB vinb 0 enb vrb vainb offset_ref
+XRB vinb 0 enb vrb vainb rdyb offset_ref
 XCRB vrb 0 sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 XCAB vainb 0 sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 

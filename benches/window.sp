@@ -26,7 +26,7 @@ XVT voutr gr vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 ad=1.45 as=1.45 pd=1
 * 6 pF on each output stands in for the sampled buckets
 VEN en_s 0 {vdd}
 REN en_s en 1k
-XR vin 0 en vr vain offset_ref
+XR vin 0 en vr vain rdy offset_ref
 XCR vr 0 sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 XCA vain 0 sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 

@@ -33,17 +33,18 @@ XMY2 Y ON BT VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 
 * replaces a third transfer switch between the two bottom plates.
 .subckt pump_slice VIN VSS VE VG VR VAIN PH1 PH2
 * buckets
-* Each 3 pF bucket is two 27.2 um units (the MIM generator stops at 30 um), 3.001 pF against
-* 2.994 pF for one 38.5 um plate at typical. The units are drawn point-symmetric about the
-* array's centre, so every bucket shares one centroid.
+* Each 3 pF bucket is two units (the MIM generators stop at 30 um): C's are 27.2 um metal3 to
+* metal4 MIM, 3.001 pF against 2.994 pF for one 38.5 um plate at typical; B's are metal4 to metal5
+* MIM of the same 740 um2, drawn over C's so that the two share M, the plate between them. M and
+* BT then face no fixed net, and CT's plate faces the substrate alone (the earlier side-by-side
+* buckets needed a metal2 shield under B, tied to CT, which itself loaded CT). A slice's two
+* stacks fill one column of the array, so C and B share a centroid and every slice has the same
+* routes (unequal routes made slices deliver unequal offsets: a tone at one slice's period).
 * Bottom plates (c1) go on CT, which VE drives, and on M, so that VG's own node carries no plate.
 XCC0 M CT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ C, half of 3 pF: 4 slices in series-pairs give 6 pF against the 1 pF pass gate, alpha ~0.85
 XCC1 M CT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ C, other half
-* B's bottom plate lies over a metal2 shield tied to CT: the plate's capacitance then sits across C,
-* which holds VR whatever VE is, instead of being charged from VE and VG at every entry (17 mV of
-* V_OS at VIN 1.8 V, VE 1.7 V, from the pump bench). The shield's own capacitance loads CT.
-XCB0 BT M sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ B, half of 3 pF
-XCB1 BT M sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ B, other half
+XCB0 BT M sky130_fd_pr__cap_mim_m3_2 w=25.5 l=29.02 $ B, half of 3 pF; narrower than C so that its capm2 clears C's top contacts
+XCB1 BT M sky130_fd_pr__cap_mim_m3_2 w=25.5 l=29.02 $ B, other half
 
 * sample switches
 XM1C CT PH1 VR VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ settles 3 pF in < 20 ns
@@ -55,13 +56,13 @@ XINVP ONB PH2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=
 XINVN ONB PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSWE VIN VSS PH2 ONB CT VE pump_bsw
 * VG's switch closes after VE's, so that VE lifts an entering slice's chain and its parasitics
-* from the sample levels before VG joins. As drawn the chain carries about 150 fF to VSS; with
-* XMTG at L 0.5 VG lent part of its charge and dipped 53 mV at each entry (pump bench, fast,
-* VIN 1.8 V, extracted core); at L 1 the dip is 24 mV. Longer still (L 1.5) the dip stays
-* 24 mV, but B's top floats further above a lagging VG after the bench's fast VE step and
-* forward-biases this switch's p-well: 0.39 V against 0.29 V at L 1 (same bench, L 1.5 set in a
-* copy of the extracted netlist).
-XSWG VIN VSS PH2 ONB BT VG pump_bsw ltg=1.0 $ XMTG at L 1 delays the gate
+* from the sample levels before VG joins. Pump bench, fast, VIN 1.8 V, extracted core with the
+* buckets side by side (147 fF from the chain to fixed nets): with XMTG at L 0.5 VG dipped 36 mV
+* at each entry, at L 0.7 22 mV, at L 1 22 mV too; but the longer the delay, the further B's top
+* floats above a lagging VG after the bench's fast VE step, which forward-biases this switch's
+* p-well: 0.20 V at L 0.7 against 0.36 V at L 1 (0.24 and 0.37 V at sf_hot). With the stacked
+* buckets (107 fF) and L 0.7: 19 mV and 0.24 V (0.25 V at sf_hot).
+XSWG VIN VSS PH2 ONB BT VG pump_bsw ltg=0.7 $ XMTG at L 0.7 delays the gate
 
 .ends pump_slice
 
@@ -79,6 +80,22 @@ XS7 VIN VSS VE VG VR VAIN PH1_7 PH2_7 pump_slice
 
 * disabled: pass gate to VIN
 XMOFF VG EN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the pass device off in < 1 us; L 1: 72 nA into VG at fast with L 0.35, 1.6 nA now
+
+* VE TO VOUT BYPASS
+* An entering slice lifts its chain's parasitics (about 107 fF) from the sample levels to VE.
+* Without this capacitor that charge reaches VE through the amplifier's Miller network, where
+* the nulling resistor (300 ohm) holds each kick on VE and VG for some 10 ns: the 40 MHz part of
+* the ripple. Direct capacitance from VE to VOUT takes the charge from VOUT's 200 pF instead. As
+* a Miller capacitor without a resistor it adds a right-half-plane zero at gm/(2 pi 12 pF), above
+* 100 MHz at 0.5 mA. Four stacks: C's plate on VOUT below, B's on VOUT above, M on VE between.
+XCDC0 VE VOUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.48 pF a unit, 11.8 pF in all
+XCDC1 VE VOUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+XCDC2 VE VOUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+XCDC3 VE VOUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+XCDB0 VOUT VE sky130_fd_pr__cap_mim_m3_2 w=25.5 l=29.02
+XCDB1 VOUT VE sky130_fd_pr__cap_mim_m3_2 w=25.5 l=29.02
+XCDB2 VOUT VE sky130_fd_pr__cap_mim_m3_2 w=25.5 l=29.02
+XCDB3 VOUT VE sky130_fd_pr__cap_mim_m3_2 w=25.5 l=29.02
 
 * PASS DEVICE
 * 208 fingers of 5 um (W 1040 um): at VIN 1.1 V, 5 mA, 0 C the gate needs 0.72 V at slow

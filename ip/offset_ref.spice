@@ -1,4 +1,4 @@
-.subckt offset_ref VIN VSS EN VR VAIN
+.subckt offset_ref VIN VSS EN VR VAIN RDY
 * ENABLE
 XMENP ENB EN VIN VIN sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -60,6 +60,21 @@ XRIA OA VAIN VSS sky130_fd_pr__res_high_po w=0.35 l=0.8 $ 1.8 kohm: l = 4 shifte
 XMOFFA XA ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMOFFVA VAIN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* READY
+* RDY enables the error amplifier and releases the pass gate. Enabled at EN, the amplifier
+* brought VOUT up within 0.3 us, before VR had settled and while VAIN still lagged under the
+* buckets' first charge, so the offset was short and VOUT overshot. A copy of the mirror charges
+* CT only once the threshold loop runs, so RDY cannot come before the reference does.
+XMPT TM P VIN VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.15 uA like MPD2, more while the kick holds P low
+XCT TM VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.24 pF: RDY 0.43 us after EN at fast, 1.8 V; 0.92 us at slow, 1.1 V
+XMTR TM ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ empties CT while disabled
+* The inverter trips near VIN/2, so the wait is longest at VIN 1.8 V, where light load leaves VE
+* least room, and shortest at 1.1 V, where start-up time is specified. CT ends at VIN: no static current.
+XMRP RN TM VIN VIN sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1: little current while CT passes the trip point
+XMRN RN TM VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRIP RDY RN VIN VIN sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two enable inputs, about 30 fF
+XMRIN RDY RN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * DECOUPLING
 XCR1 VR VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XCR2 VR VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
@@ -98,4 +113,6 @@ Cw_xa XA VSS 3f $ wire load est.
 Cw_oa OA VSS 5f $ wire load est.
 Cw_vain VAIN VSS 40f $ wire load est.: decap array and pin
 Cw_enb ENB VSS 3f $ wire load est.
+Cw_tm TM VSS 3f $ wire load est.
+Cw_rn RN VSS 2f $ wire load est.
 .ends offset_ref

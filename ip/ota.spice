@@ -20,6 +20,12 @@ XMSN start vbn VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=10 ad=2.9 as=2.9 pd=20.58
 XMSE start ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ held low while disabled
 XMST vbp start VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick
 XMSTC vbpc start VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the bias cascodes
+* XMSV also lifts start while vbp sits near VSS, which vbn alone does not show: in the starved state
+* (bias cascodes nearly off, XMB2 in triode, vbn 0.49 V) vbp falls to 0.1 V. At the running bias
+* VIN - vbp is one unit Vsg and XMSV, an uncascoded copy of XMB4, passes about a quarter of the
+* unit current against XMSN's four units; starved, it has ~1 V of Vsg and outruns XMSN, so start
+* rises and XMSTC opens the cascodes: that state is no longer an equilibrium.
+XMSV start vbp VIN VIN sky130_fd_pr__pfet_01v8_lvt L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/7 of XMB4 at its L: 0.3 to 0.45 uA running (full VDS), 5 to 12 uA with vbp at 0.1 V
 
 * CASCODE BIAS
 XRP VIN pcsource VSS sky130_fd_pr__res_high_po w=0.35 l=123.3 $ ~0.2 V of headroom under each bias cascode; scaled with XRB
@@ -66,14 +72,14 @@ XMCLD clampd clampd VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 ad=2.9 as=2.9 pd=20
 XMCLN VIN vclamp OUT VSS sky130_fd_pr__nfet_01v8 L=2 W=80 nf=8 ad=23.2 as=23.2 pd=84.64 ps=104.64 $ low clamp, >= 0.1 V under the full 1.5 x tail overload
 
 * DISABLE
-XMOFFP vbp EN VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMOFFC vbpc EN VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOFFP vbp EN VIN VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 1: at L 0.35 it leaked 0.16 uA into vbp at fs, 70 C
+XMOFFC vbpc EN VIN VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 1: at L 0.35 its 0.19 uA into vbpc lifted the cascode gate; with XMOFFP, the bias fell 17% at fs, 70 C
 XMOFFN vbn ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMOFFM foldm EN VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output branch off
-XMOFFO foldo EN VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOFFM foldm EN VIN VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output branch off; L 1 against leakage into the folding node
+XMOFFO foldo EN VIN VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMOFFD pdrive ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMOFFL vclamp ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPULL OUT EN VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OUT to VIN, pass device off at enable
+XMPULL OUT EN VIN VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ OUT to VIN, pass device off at enable; L 1: 2/0.35 leaked 0.4 uA and 0.43 uS at OUT at fs, 70 C
 
 * MILLER CAPACITOR
 * 34 x 38 um x 38 um, ~100 pF: gm/(2 pi Cc) ~ 2.8 MHz at typical (ota_gain bench), which the held loop carries with

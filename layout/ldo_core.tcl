@@ -6,20 +6,24 @@
 set PASS_NF   208    ;# pass-device fingers
 set PASS_W    5.0    ;# pass-device finger width, um
 set PASS_L    0.35
-set UNIT      27.2   ;# bucket unit MIM side, um; two units a 3 pF bucket
+set UNIT      27.2   ;# C's unit MIM side, um; two units a 3 pF bucket
+set B_W       25.5   ;# B's unit (metal4 to metal5 MIM), the same 740 um2 as C's: narrower, so
+set B_L       29.02  ;#   its capm2 clears C's top contacts and C's metal4 strip on CT
+set B_DX      -1.44  ;# B's centre from C's
+set NCD       4      ;# VE to VOUT bypass stacks, 2.96 pF each
 set SAMP_W    1.5    ;# sample switches XM1C, XM1M, XM1B
 set SAMP_L    0.15
 set XFER_W    3.0    ;# transfer switch XMS
 set XFER_L    0.15
 set TG_L_E    0.35   ;# bootstrap transfer pfet XMTG, VE side
-set TG_L_G    1.0    ;# and VG side: its gate rises later, so VE lifts an entering slice first
+set TG_L_G    0.7    ;# and VG side: its gate rises later, so VE lifts an entering slice first
 set CB_W      8.0    ;# bootstrap MIM side, um (8.5 breaks capm.8 against the via2 beside it)
 
 # PITCHES
 set TP   0.56   ;# metal2 track pitch in a device row
 set SP   1.5    ;# metal3 spine pitch in a slice, past the bucket nets
 set CP   0.9    ;# metal2 and metal3 track pitch in the bucket array
-set GAP  3.0    ;# gap between unit rows, for top-plate leads
+set SGAP 2.0    ;# gap between stack rows (metal5 1.6, metal4 plates 1.2)
 
 set out build/layout/ldo_core.gds
 if {[info exists ::env(LAYOUT_OUT)]} {set out $::env(LAYOUT_OUT)}
@@ -280,81 +284,86 @@ puts "slice: rows end at [lindex $rc 0] [lindex $rg 0] [lindex $ra 0], spine $SX
 # ---------- TOP ----------
 load ldo_core -force
 edit
-set UH [expr {$UNIT / 2.0 + 0.2}]        ;# unit's metal3 half height
-set UW [expr {$UNIT / 2.0 + 0.93}]       ;# unit's metal3 half width
-set NH 24                                ;# middle-channel tracks: 8 slices x CT, M, BT
-set MIDH [expr {$NH * $CP + 3.2}]   ;# 1.6 um from each row: MIM plates keep 1.2 um, capm 1.34 um from other metal3
+set UH [expr {$B_L / 2.0 + 0.405}]       ;# stack's half height: B's metal4 plate and metal5 strip
+set UW [expr {$UNIT / 2.0 + 0.93}]       ;# C's metal3 half width
 set SLW [expr {$xend_s + 1.5}]
 set PITCH [expr {max(2 * $UW + 7.0, $SLW)}]
-set RP [expr {2 * $UH + $GAP}]
+set RP [expr {2 * $UH + $SGAP}]
 proc ux {c} {global PITCH; return [expr {$c * $PITCH}]}
-proc uy {r} {
-    global RP MIDH
-    set y [expr {-$r * $RP}]
-    if {$r >= 2} {set y [expr {$y - $MIDH}]}
-    return $y
-}
-# channel track x right of column c, j = 0..5 (CT M BT of the upper slice, then of the lower one)
+proc uy {r} {global RP; return [expr {-$r * $RP}]}
+# channel track x right of column c, j = 0..2 (CT M BT of the column's slice)
 proc tx {c j} {global UW CP; return [expr {[ux $c] + $UW + 1.2 + $j * $CP}]}
+proc V4 {x y} {C m4 $x $y 1.18 1.18; C m5 $x $y 1.6 1.6; C via4 $x $y 1.18 1.18}
 
-# BUCKET ARRAY: rows 0 and 3 hold C, rows 1 and 2 hold B; slice k at (0,k) (1,k) (2,7-k) (3,7-k),
-# so every bucket's two units are point-symmetric about the centre. Ring of dummies around.
-set ucd [gendef sky130_fd_pr__cap_mim_m3_1 [list w $UNIT l $UNIT]]
-set ylow [expr {[uy 3] - $UH - $GAP / 2.0 - 0.5}]
+# BUCKET ARRAY: each site is a stack, C (metal3 to metal4 MIM, bottom plate CT) with B (metal4 to
+# metal5 MIM, top plate BT) over it; the two share M, the plate between them, so M and BT face
+# no fixed net and CT needs no shield. C's top contacts lie in a strip on its west edge, under
+# B's metal4 and clear of B's capm2; B is turned 180 degrees so that its own contacts to M lie
+# over that strip. Slice k's two stacks fill rows 0 and 1 of column k, so its C and B share a
+# centroid and every slice has the same routes (unequal routes made slices deliver unequal
+# offsets: a tone at one slice's period in VOUT). Ring of dummy stacks around, plates on VSS.
+set cdef [gendef sky130_fd_pr__cap_mim_m3_1 [list w $UNIT l $UNIT ccov +5]]
+set bdef [gendef sky130_fd_pr__cap_mim_m3_2 [list w $B_W l $B_L]]
+proc stack {name x y} {
+    global cdef bdef B_DX
+    place $cdef ${name}_XCC $x $y
+    box 0 0 0 0
+    getcell $bdef 180 child 0 0 parent [g [expr {$x + $B_DX}]] [g $y]
+    identify ${name}_XCB
+    select clear
+}
+set BMW [expr {$B_W / 2.0 + 1.745}]      ;# B's metal4 half width, about its own centre
+set ylow [expr {[uy 1] - 7.0}]
 set yhigh [expr {[uy -1] + $UH + 3.0}]
-for {set r -1} {$r <= 4} {incr r} {
+for {set r -1} {$r <= 2} {incr r} {
     for {set c -1} {$c <= 8} {incr c} {
         set x [ux $c]; set y [uy $r]
-        set dummy [expr {$r < 0 || $r > 3 || $c < 0 || $c > 7}]
-        if {$dummy} {
-            place $ucd DUM_${r}_$c $x $y
-            # top and bottom plate together, tied to VSS through the ring
-            P m4 [expr {$x + $UNIT / 2.0 - 2.0}] [expr {$y - 1.0}] [expr {$x + $UW - 0.02}] [expr {$y + 1.0}]
+        if {$r < 0 || $r > 1 || $c < 0 || $c > 7} {
+            stack DUM_${r}_$c $x $y
+            # all plates on VSS: M to CT's contact strip on metal4, BT down to it through via4
+            P m4 [expr {$x + 12.9}] [expr {$y - 1.0}] [expr {$x + 14.2}] [expr {$y + 1.0}]
+            P m5 [expr {$x + 12.3}] [expr {$y - 0.8}] [expr {$x + 15.6}] [expr {$y + 0.8}]
+            V4 [expr {$x + 15.1}] $y
             continue
         }
-        if {$r < 2} {set s $c; set j0 0} else {set s [expr {7 - $c}]; set j0 3}
-        if {$r == 0 || $r == 3} {set kind C; set u [expr {$r == 0 ? 0 : 1}]} else {set kind B; set u [expr {$r == 1 ? 0 : 1}]}
-        place $ucd XS${s}_XC${kind}$u $x $y
-        if {$kind eq "C"} {set bot 0; set top 1} else {set bot 1; set top 2}
-        # bottom plate (metal3) right to its track
-        P m3 [expr {$x + $UW - 0.1}] [expr {$y - 0.3}] [tx $c [expr {$j0 + $bot}]] [expr {$y + 0.3}]
-        V2 [tx $c [expr {$j0 + $bot}]] $y
-        # top plate (metal4) into the gap, then to its track
-        if {$r < 2} {set ys [expr {$y + $UH + $GAP / 2.0}]} else {set ys [expr {$y - $UH - $GAP / 2.0}]}
-        set xl [expr {$x + $UNIT / 2.0 - 4.0}]
-        P m4 [expr {$xl - 0.3}] [expr {$y}] [expr {$xl + 0.3}] $ys
-        P m4 [expr {$xl - 0.3}] [expr {$ys - 0.3}] [tx $c [expr {$j0 + $top}]] [expr {$ys + 0.3}]
-        V3 [tx $c [expr {$j0 + $top}]] $ys
-        V2 [tx $c [expr {$j0 + $top}]] $ys
-        if {$kind eq "B"} {
-            # metal2 shield under B's bottom plate, tied to CT
-            P m2 [expr {$x - $UW}] [expr {$y - $UH}] [expr {[tx $c $j0] + 0.2}] [expr {$y + $UH}]
+        stack XS${c}_U$r $x $y
+        # CT: C's bottom plate (metal3) east to its track
+        P m3 [expr {$x + $UW - 0.1}] [expr {$y - 6.3}] [tx $c 0] [expr {$y - 5.7}]
+        V2 [tx $c 0] [expr {$y - 6.0}]
+        # BT: B's top plate (metal5) east, then down to its track
+        P m5 [expr {$x + 12.0}] [expr {$y - 0.8}] [expr {[tx $c 2] + 0.8}] [expr {$y + 0.8}]
+        V4 [tx $c 2] $y
+        V3 [tx $c 2] $y
+        V2 [tx $c 2] $y
+    }
+    if {$r == 0} {
+        # M: the slice's two B plates (metal4) joined across the gap between its rows, then east
+        for {set c 0} {$c <= 7} {incr c} {
+            set xb [expr {[ux $c] + $B_DX}]
+            set yg [expr {-$RP / 2.0}]
+            P m4 [expr {$xb - $BMW}] [expr {$yg - $SGAP / 2.0 - 0.1}] [expr {$xb + $BMW}] [expr {$yg + $SGAP / 2.0 + 0.1}]
+            P m4 [expr {$xb + $BMW - 0.5}] [expr {$yg - 0.5}] [expr {[tx $c 1] + 0.25}] [expr {$yg + 0.5}]
+            V3 [tx $c 1] $yg
+            V2 [tx $c 1] $yg
         }
     }
 }
-# dummy ring: top plates joined on metal4
+# dummy ring joined on metal4
 for {set c -1} {$c <= 7} {incr c} {
-    foreach r {-1 4} {
-        P m4 [expr {[ux $c] + $UNIT / 2.0 - 2.0}] [expr {[uy $r] - 1.0}] [expr {[ux [expr {$c + 1}]] - 5.0}] [expr {[uy $r] + 1.0}]
+    foreach r {-1 2} {
+        P m4 [expr {[ux $c] + 14.2}] [expr {[uy $r] - 1.0}] [expr {[ux [expr {$c + 1}]] - 15.5}] [expr {[uy $r] + 1.0}]
     }
 }
-for {set r -1} {$r <= 3} {incr r} {
+for {set r -1} {$r <= 1} {incr r} {
     foreach c {-1 8} {
         P m4 [expr {[ux $c] - 6.0}] [uy $r] [expr {[ux $c] - 4.0}] [uy [expr {$r + 1}]]
     }
 }
-# channel tracks (metal2) and the middle channel (metal3)
-set ymid0 [expr {[uy 1] - $UH - 1.6 - 0.2}]
+# channel tracks (metal2), straight down each column's channel
 for {set k 0} {$k < 8} {incr k} {
     for {set n 0} {$n < 3} {incr n} {
-        set yh [expr {$ymid0 - (3 * $k + $n) * $CP}]
         set xa [tx $k $n]
-        set xb [tx [expr {7 - $k}] [expr {3 + $n}]]
-        P m2 [expr {$xa - 0.15}] $yh [expr {$xa + 0.15}] $yhigh
-        P m2 [expr {$xb - 0.15}] $ylow [expr {$xb + 0.15}] $yh
-        P m3 $xa [expr {$yh - 0.2}] $xb [expr {$yh + 0.2}]
-        V2 $xa $yh
-        V2 $xb $yh
+        P m2 [expr {$xa - 0.15}] $ylow [expr {$xa + 0.15}] $yhigh
     }
 }
 
@@ -381,7 +390,7 @@ set xleft [expr {[ux -1] - $UW - 16.0}]
 set xvin [expr {$xleft + 1.5}]
 set xvg  [expr {$xleft + 5.0}]
 set xvss [expr {$xleft + 8.0}]
-set bus0 [dict create VSS [expr {$xvss - 1.0}] VG [expr {$xvg - 0.5}] VIN [expr {$xvin - 1.5}] VE $xleft VSS2 [expr {$xvss + 3.0}] VR $xleft VAIN $xleft]
+set bus0 [dict create VSS [expr {$xvss - 1.0}] VG [expr {$xvg - 0.5}] VIN [expr {$xvin - 1.5}] VE [expr {$xleft - 3.0}] VSS2 [expr {$xvss + 3.0}] VR $xleft VAIN $xleft]
 set xright [expr {[tx 7 0] - [dict get $spx CT] + $xend_s}]
 set yb [expr {$ytop + 2.0}]
 set busy {}
@@ -414,7 +423,7 @@ label_on VSS m4 $xvss [dict get $busy VSS]
 
 # PASS DEVICE: interdigitated fingers, source stripes to the VIN strap above the middle,
 # drain stripes to the VOUT strap below, gates to a metal2 strap along the top
-set ypass [expr {[uy 4] - $UH - 6.0 - $PASS_W / 2.0}]
+set ypass [expr {[uy 2] - $UH - 6.0 - $PASS_W / 2.0}]
 set half [expr {($PASS_NF * $PASS_L + ($PASS_NF + 1) * 0.29) / 2.0}]
 set xmoff0 [expr {$xvg + 2.0}]
 set xpass [expr {$xmoff0 + 12.0 + $half}]
@@ -457,6 +466,22 @@ V2 $xvg $yg
 V3 $xvg $yg
 label_on VG m4 $xvg [dict get $busy VG]
 label_on VOUT m3 [expr {$xr + 2.5}] [expr {($yout1 + $yout2) / 2.0}]
+
+# VE TO VOUT BYPASS: stacks under the pass device, C's and B's outer plates on VOUT, M on VE
+set ycd [expr {$yout1 - 4.0 - $UH}]
+set xcd0 [expr {$xmoff0 + 40.0}]
+for {set i 0} {$i < $NCD} {incr i} {
+    set x [expr {$xcd0 + $i * 35.0}]
+    stack XCD$i $x $ycd
+    # VOUT: C's bottom plate up to the drain strap, B's top plate down to C's contact strip
+    P m3 [expr {$x - 10.0}] [expr {$ycd + 13.0}] [expr {$x + 10.0}] [expr {$yout1 + 0.1}]
+    P m5 [expr {$x + 12.3}] [expr {$ycd - 0.8}] [expr {$x + 15.6}] [expr {$ycd + 0.8}]
+    V4 [expr {$x + 15.1}] $ycd
+}
+# VE: a metal4 bus along the stacks' lower edge, fed by a riser down the left from VE's bus
+set yve [expr {$ycd - $UH - 1.0}]
+P m4 [expr {$xleft - 3.0}] [expr {$yve - 0.5}] [expr {$xcd0 + ($NCD - 1) * 35.0 + 10.0}] [expr {$ycd - $UH + 0.3}]
+P m4 [expr {$xleft - 3.0}] [expr {$yve - 0.5}] [expr {$xleft - 2.0}] [dict get $busy VE]
 
 # XMOFF beside the pass device: EN on its gate track
 set xvin_off [expr {$xmoff0 + 7.0}]
