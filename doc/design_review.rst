@@ -101,9 +101,13 @@ clean-clone CI run on commit 47e83ad (schematic).
    * - S3
      - With VE resting low while disabled, VOUT overshoots to about 1.4 V at enable.
      - high
-     - the OTA pulls VE to VIN while EN is low
+     - the OTA pulls VE to VIN while EN is low; on the drawn core, the reference's RDY enables
+       the OTA and releases the pass gate once the reference runs, because VOUT otherwise rose
+       before VAIN − VR had settled
      - enable_overshoot at every corner, VIN 1.8 V, 0.5 mA
-     - 8.3 to 11.3 mV above 0.8 V (limit 24 mV)
+     - 8.3 to 11.3 mV above 0.8 V (limit 24 mV); on the drawn core 136.8 mV at fast before RDY
+       (whole run on commit f0108d0), 7.5 to 19.5 mV with it (regulation bench, commit
+       823dc97)
    * - C1
      - The held pump was not the running pump at fast and fs_cold: α read 0.09 to 0.36 while
        VE drifted by hundreds of mV under HOLD.
@@ -115,7 +119,8 @@ clean-clone CI run on commit 47e83ad (schematic).
        Extracted (CI run on b029618): α 0.74 to 0.81 and drift 0.6 to 2.2 mV, except 172 mV at
        fs_cold, VIN 1.1 V, where the bootstrapped switches passed too little. With the 128 fF
        bootstrap (whole signoff run on commit f0108d0, extracted): α 0.750 to 0.817, drift
-       0.56 to 2.31 mV at every corner and both VIN
+       0.56 to 2.31 mV at every corner and both VIN; with the stacked buckets (whole run on
+       commit d10e47f): α 0.752 to 0.820, drift 0.60 to 2.44 mV
    * - C2
      - The offset carried little of the low-VIN end, and W and A had not been sized together.
      - medium
@@ -127,22 +132,29 @@ clean-clone CI run on commit 47e83ad (schematic).
      - The ripple was the slices' entry kicks, with 7 % margin: VG lent 36 fC and dipped 8 mV
        at each entry.
      - high
-     - VG's transfer switch closes after VE's (its XMTG at L 0.5 on the schematic, L 1 on the
-       drawn core, whose chain carries about 150 fF to VSS)
+     - VG's transfer switch closes after VE's (its XMTG at L 0.5 on the schematic, L 0.7 on the
+       drawn core); on the drawn core each slice's buckets in one column with B stacked over C
+       (107 fF from the chain to fixed nets, the same in every slice), and 11.8 pF from VE to
+       VOUT
      - ripple, ripple_stretch; pump_pwell_forward for the floating B top
      - schematic (regulation bench, commit 77824b7): 2.50 to 3.30 mV over fs_cold and fast at
        both VIN, from 3.07 to 4.63 mV. Extracted (CI run on b029618): 3.0 to 13.4 mV, 8 of 10
        points over 5 mV. Extracted with XMTG at L 1, the 128 fF bootstrap and the OTA at 1.5
        times its bias (whole signoff run on commit f0108d0): 1.3 to 2.9 mV at VIN 1.1 V, 7.0 to
-       10.1 mV at 1.8 V (pending); a 5 MHz part comes from slices whose routes differ
+       10.1 mV at 1.8 V; a 5 MHz part came from slices whose routes differed. With the
+       column array, the stack and the bypass (regulation bench at every point, commit
+       823dc97): 0.6 to 1.3 mV at VIN 1.1 V, 2.5 to 4.4 mV at 1.8 V, worst at sf_hot; the 2 mV
+       stretch row is missed at 1.8 V
    * - C4
      - The block benches had not been run at the crossings the ranges allow.
      - medium
      - ``make -j3 crossings`` (benches/crossings.toml, six crossings at VIN 1.1 V)
      - ``doc/crossings.md`` (schematic, commit 7b99c84)
      - every block works at every crossing and the regulator holds 9.5 mV; the OTA's loaded
-       gain is 43.8 to 45.3 dB at fast hot crossings and the window misses by 24 mV at fs,
-       70 C (both pending)
+       gain was 43.8 to 45.3 dB at fast hot crossings and the window rule misses by 24 mV at
+       fs, 70 C. Both cases are rows now: ota_loaded_gain_hot_low_vin 47.5 dB at fs, 70 C,
+       1.1 V (limit 46 dB) and accuracy_hot_low_vin 8.2 mV there at 0.5 mA (limit 24 mV), whole
+       run on commit d10e47f and ``signoff sim`` on it
    * - C5
      - The well junctions were linear capacitors in the schematic because the kit's diode models
        stall the solver.
@@ -152,5 +164,6 @@ clean-clone CI run on commit 47e83ad (schematic).
      - pump_pwell_forward on the extracted core (the switch's drain junction models the p-well
        to channel diode); well_diodes in ``signoff/pending``
      - 0.170 V at worst (fast, 1.8 V; limit 0.35 V; CI run on b029618), 0.309 V at sf_hot,
-       1.8 V with XMTG at L 1 (whole signoff run on commit f0108d0); no diode is extracted, so
-       no run could show a solver stall on one
+       1.8 V with XMTG at L 1 (whole signoff run on commit f0108d0), 0.246 V at sf_hot, 1.8 V
+       with XMTG at L 0.7 and the stacked buckets (whole run on commit d10e47f); no diode is
+       extracted, so no run could show a solver stall on one

@@ -16,71 +16,76 @@ restores gate drive at low VIN. Every block is hand-written SPICE on sky130A tra
 | block | what it is |
 |---|---|
 | ota | self-biased recycling folded cascode, NMOS input, low output clamp, Miller capacitor to VOUT with a bypassed nulling resistor |
-| offset_ref | VR from an nfet_01v8 threshold, VAIN from a res_high_po divider, start-up; A = 0.075, and the divider adds the drawn pump's loss k = 0.082 (doc/design.md) |
-| ldo_core | the drawn core: the offset pump (eight interleaved slices of two 3 pF MIM buckets, bootstrapped deep n-well switches) and the pass device (pfet_01v8_lvt, L 0.35 um, W 1040 um in 208 fingers); layout/ldo_core.tcl |
+| offset_ref | VR from an nfet_01v8 threshold, VAIN from a res_high_po divider, start-up, and RDY, which enables the OTA and releases the pass gate once the reference runs; A = 0.075, and the divider adds k = 0.082 for the drawn pump's loss (doc/design.md) |
+| ldo_core | the drawn core: the offset pump (eight interleaved slices of two 3 pF MIM buckets, B stacked over C, bootstrapped deep n-well switches), the pass device (pfet_01v8_lvt, L 0.35 um, W 1040 um in 208 fingers) and 11.8 pF from VE to VOUT; layout/ldo_core.tcl |
 | phase_gen | self-correcting Johnson counter, per-slice non-overlap, HOLD clock gate |
 
 ## Results
 
 Every figure below is from the extracted core (ldo_core drawn by layout/ldo_core.tcl, extracted
-by Magic with capacitance only; the OTA, the reference and the phase generator are schematics),
-from the whole `signoff run` of both configurations on commit f0108d0 in a working tree (70
-minutes for ldo.toml's rows): the worst value over the locked corners and the VIN values each
-row names. Both verdicts of that run were SIGNOFF FAIL because rows it met were still on the
-pending list (four of ldo.toml, one of ldo_core.toml); they are off it now. The row ota_loaded_gain_hot_low_vin was added after that run
-and its figures are from `signoff sim` of its bench at its two points. The drawn core is clean
-in DRC (the kit's KLayout deck and Magic's rules) and matches its schematic in LVS, and the
-planted layout fault is caught by LVS. The clean-clone `.ci/run` on commit ab5fa25 (empty HOME,
-60 minutes) gave the same figures, the new row's included, and SIGNOFF OPEN on both
-configurations.
+by Magic with capacitance only; the OTA, the reference and the phase generator are schematics):
+the worst value over the locked corners and the VIN values each row names. The figures are from
+the whole `signoff run signoff/ldo.toml` on commit d10e47f in a working tree (63 minutes); its
+verdict was SIGNOFF FAIL, because the reference's ready timer then left VOUT 35 mV low at slow,
+VIN 1.1 V when the regulation bench's first window opened (accuracy 35.1 mV), and because four
+rows it met were still on the pending list. Commit 823dc97 halves the timer's capacitor, adds
+the row accuracy_hot_low_vin and takes those four rows off the list; the rows of the regulation
+and startup benches below are from `signoff sim signoff/ldo.toml regulation` and `... startup`
+at every point of their rows on that commit, and accuracy_hot_low_vin from `signoff sim` of the
+steady bench at its point on d10e47f. `signoff run signoff/ldo_core.toml` on d10e47f: DRC clean
+(the kit's KLayout deck and Magic's rules), LVS match, the planted layout fault caught by LVS,
+SIGNOFF OPEN (the tool row core_accuracy only). The clean-clone CI run is named in
+doc/ci-time.md.
 
 | row | worst figure | where | limit | status |
 |---|---|---|---|---|
-| function_typical | 7.1 mV | typical, 1.2 V | ≤ 24 mV | met |
-| accuracy | 20.4 mV | fast, 1.8 V | ≤ 24 mV | met; 4.9 to 17.7 mV at the 9 other points |
-| accuracy_mismatch (30 samples) | 4.5 mV | slow, 0 C, 1.1 V, 5 mA | ≤ 24 mV | met |
-| load_regulation | 1.60 mV/mA | fast, 1.8 V | ≤ 2 mV/mA | met |
-| load_step_settling (to 5 mV) | 2.17 us | fast, 1.8 V | ≤ 2 us | missed (pending): the ripple leaves the 5 mV band; 0.49 to 1.37 us elsewhere |
-| ripple at 5 mA | 10.1 mV | fast, 1.8 V | ≤ 5 mV | missed (pending); 7.0 to 8.4 mV at the other corners at 1.8 V, 1.3 to 2.9 mV at 1.1 V |
-| pm_light (held pump) | 49.6° | sf_hot, 1.8 V | ≥ 45° | met |
-| pm_heavy (held pump) | 85.0° | sf_hot, 1.8 V | ≥ 45° | met |
-| startup | 2.48 us | slow, 0 C, 1.1 V, 5 mA | ≤ 5 us | met |
+| function_typical | 4.3 mV | typical, 1.2 V | ≤ 24 mV | met |
+| accuracy | 10.8 mV | fast, 1.8 V | ≤ 24 mV | met; 3.1 to 9.9 mV at the 9 other points |
+| accuracy_mismatch (30 samples) | 4.3 mV | slow, 0 C, 1.1 V, 5 mA | ≤ 24 mV | met |
+| load_regulation | 0.68 mV/mA | fast, 1.8 V | ≤ 2 mV/mA | met |
+| load_step_settling (to 5 mV) | 0.76 us | fs_cold, 1.8 V | ≤ 2 us | met |
+| ripple at 5 mA | 4.39 mV | sf_hot, 1.8 V | ≤ 5 mV | met; 2.5 to 3.7 mV at the other corners at 1.8 V, 0.6 to 1.3 mV at 1.1 V |
+| pm_light (held pump) | 48.6° | sf_hot, 1.8 V | ≥ 45° | met |
+| pm_heavy (held pump) | 83.1° | sf_hot, 1.8 V | ≥ 45° | met |
+| startup | 3.28 us | slow, 0 C, 1.1 V, 5 mA | ≤ 5 us | met |
 | quiescent_current | 143 uA | typical, 1.2 V | ≤ 300 uA | met |
-| gate_drive_limit (with the 15 mA pulse) | 0.920 V | slow, 1.1 V | ≤ 1.8 V | met |
-| ota_startup | 0.44 us | fast, 1.1 V | ≤ 2 us | met |
-| reference_startup | 1.12 us | slow, 1.1 V | ≤ 2 us | met |
-| core_accuracy (ldo_core.toml) | 20.4 mV | fast, 1.8 V, 0.5 mA | ≤ 24 mV | met by the item that simulates the extracted core; the extracted item is a tool row (pending) |
-| low_vin_stretch (VIN 1.0 V, 2 mA) | 2.75 mV | slow, 0 C | ≤ 24 mV | met (stretch) |
-| ripple_stretch | 10.1 mV | fast, 1.8 V | ≤ 2 mV | missed (stretch, gates nothing) |
+| gate_drive_limit (with the 15 mA pulse) | 0.918 V | slow, 1.1 V | ≤ 1.8 V | met |
+| ota_startup | 0.29 us | slow, 1.1 V | ≤ 2 us | met |
+| reference_startup | 1.11 us | slow, 1.1 V | ≤ 2 us | met |
+| core_accuracy (ldo_core.toml) | 10.9 mV | fast, 1.8 V, 0.5 mA | ≤ 24 mV | met by the item that simulates the extracted core; the extracted item is a tool row (pending) |
+| low_vin_stretch (VIN 1.0 V, 2 mA) | 1.49 mV | slow, 0 C | ≤ 24 mV | met (stretch) |
+| ripple_stretch | 4.39 mV | sf_hot, 1.8 V | ≤ 2 mV | missed (stretch, gates nothing) |
 | model_load_regulation | none | | ≤ 25 % | open: the model is not built |
 
-Rows of the project's own configuration, on the same run:
+Rows of the project's own configuration, on the same runs:
 
 | row | worst figure | where | limit | status |
 |---|---|---|---|---|
-| pump_pwell_forward | 0.309 V | sf_hot, 1.8 V | ≤ 0.35 V | met |
-| pump_oxide | 1.673 V | fs_cold, 1.8 V | ≤ 1.8 V | met |
+| pump_pwell_forward | 0.246 V | sf_hot, 1.8 V | ≤ 0.35 V | met |
+| pump_oxide | 1.687 V | fs_cold, 1.8 V | ≤ 1.8 V | met |
 | phase_recovery (from an illegal state) | 5 clocks | all corners | ≤ 8 | met |
 | phase_gap | 2.36 ns | fast, 1.1 V | ≥ 2 ns | met |
 | phase_hold | 0 edges | all | 0 | met |
 | pm_held_slices | 4 | typical, 1.1 V | 4 | met |
-| held_alpha | 0.750 | fast, 1.1 V | ≥ 0.45 | met |
-| held_offset_drift | 2.31 mV | fast, 1.8 V | ≤ 5 mV | met |
+| held_alpha | 0.752 | fast, 1.1 V | ≥ 0.45 | met |
+| held_offset_drift | 2.44 mV | fast, 1.8 V | ≤ 5 mV | met |
 | ota_loaded_gain | 48.4 dB | slow | ≥ 46 dB | met |
-| ota_loaded_gain_hot_low_vin | 45.9 dB | fs, 70 C, res and cap high, 1.1 V | ≥ 46 dB | missed (pending); 48.7 dB at ff, 70 C, 1.1 V |
-| accuracy_mismatch_high_vin (30 samples) | 23.999 mV | fast, 70 C, 1.8 V, 0.5 mA | ≤ 24 mV | met, with 1 uV to spare; 17.4 to 24.0 mV over the samples |
-| short_gate_drive (VOUT held near 0 V) | 1.548 V | slow, 1.8 V | ≤ 1.8 V | met |
-| enable_overshoot | 136.8 mV | fast, 1.8 V | ≤ 24 mV | missed (pending); 12.0 to 17.7 mV elsewhere |
+| ota_loaded_gain_hot_low_vin | 47.5 dB | fs, 70 C, res and cap high, 1.1 V | ≥ 46 dB | met; 49.3 dB at ff, 70 C, 1.1 V |
+| accuracy_hot_low_vin | 8.2 mV | fs, 70 C, res and cap high, 1.1 V, 0.5 mA | ≤ 24 mV | met |
+| accuracy_mismatch_high_vin (30 samples) | 13.4 mV | fast, 70 C, 1.8 V, 0.5 mA | ≤ 24 mV | met; 8.8 to 13.4 mV over the samples |
+| short_gate_drive (VOUT held near 0 V) | 1.551 V | slow, 1.8 V | ≤ 1.8 V | met |
+| enable_overshoot | 19.5 mV | fast, 1.8 V | ≤ 24 mV | met; 7.5 to 9.6 mV elsewhere |
 
 The schematic met every gating row before the core was drawn (clean-clone CI run on commit
-47e83ad). On the drawn core, three changes won back accuracy and load regulation
-(doc/failures.md): a 128 fF bootstrap capacitor (the bootstrapped gates lost drive to the
-extracted node capacitance at fs_cold, VIN 1.1 V), the reference's divider at the drawn
-pump's loss (ratio 0.157), and the OTA at 1.5 times its bias current, against a switched load
-on VE of about 10.5 uS. The ripple at VIN 1.8 V is not yet won back: its 40 MHz part comes from
-the slices' entries, its 5 MHz part from slices whose routes across the common-centroid array
-differ, and the settling row misses through the same ripple. The two planted faults of ldo.toml
-and the layout fault of ldo_core.toml were caught on the same run.
+47e83ad). The drawn core met them again after these changes (doc/failures.md): a 128 fF
+bootstrap capacitor, the reference's divider at the drawn pump's loss (ratio 0.157), the OTA at
+1.5 times its bias; each slice's buckets in one column of the array, so every slice has the
+same routes; B stacked over C on their shared plate, which cut the chain's capacitance to fixed
+nets from 147 to 107 fF a slice; 11.8 pF from VE to VOUT in the core, which takes each entering
+slice's charge from VOUT's 200 pF; a ready signal from the reference that enables the OTA and
+releases the pass gate; and OTA disable devices that no longer leak the bias into a second,
+starved state. The two planted faults of ldo.toml and the layout fault of ldo_core.toml were
+caught.
 
 ## Sign-off
 

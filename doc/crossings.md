@@ -26,10 +26,10 @@ A = 0.075: V_OS,top = −52.5 mV and V_OS,bottom = V_OS,top + 0.031·VIN at VIN 
 | block | bench | crossing | figure | value | limit | status |
 |---|---|---|---|---|---|---|
 | ota | ota_gain | ss_cold | gain_loaded_db (ota_loaded_gain) | 49.1 dB | ≥ 46 dB | met (rerun, see below) |
-| ota | ota_gain | ff_hot | gain_loaded_db (ota_loaded_gain) | 47.8 dB | ≥ 46 dB | met (rerun, see below) |
+| ota | ota_gain | ff_hot | gain_loaded_db (ota_loaded_gain) | 48.5 dB | ≥ 46 dB | met (rerun, see below) |
 | ota | ota_gain | ss_rc_low | gain_loaded_db (ota_loaded_gain) | 50.0 dB | ≥ 46 dB | met (rerun, see below) |
-| ota | ota_gain | ff_rc_high | gain_loaded_db (ota_loaded_gain) | 47.0 dB | ≥ 46 dB | met (rerun, see below) |
-| ota | ota_gain | fs_hot | gain_loaded_db (ota_loaded_gain) | 46.8 dB | ≥ 46 dB | met (rerun, see below) |
+| ota | ota_gain | ff_rc_high | gain_loaded_db (ota_loaded_gain) | 47.8 dB | ≥ 46 dB | met (rerun, see below) |
+| ota | ota_gain | fs_hot | gain_loaded_db (ota_loaded_gain) | 48.2 dB | ≥ 46 dB | met (rerun, see below) |
 | ota | ota_gain | sf_cold | gain_loaded_db (ota_loaded_gain) | 48.3 dB | ≥ 46 dB | met (rerun, see below) |
 | ota | ota_startup | ss_cold | t_start_us (ota_startup) | 0.32 us | ≤ 2 us | met |
 | ota | ota_startup | ff_hot | t_start_us (ota_startup) | 0.19 us | ≤ 2 us | met |
@@ -111,7 +111,9 @@ error (fs_hot, 0.5 mA) against the 24 mV row.
 
 The ota_gain rows of the table are from a rerun, `make cross-ota_gain` on commit f0108d0
 (schematic OTA at 1.5 times its first bias current, which the extracted pump's switched load
-asked for; doc/failures.md). One thing is missed, and one was missed before that rerun:
+asked for; doc/failures.md), and again on a working copy of commit 209aed5 with the OTA's
+disable pull-ups at L 1 and the start-up device on vbp. One thing is missed, and one was
+missed before that rerun:
 
 - Mended by the rerun: the OTA's loaded gain fell below its 46 dB budget when the transistors
   were fast and hot at VIN 1.1 V: 45.3 dB at ff_hot, 44.4 dB at ff_rc_high and 43.8 dB at
@@ -128,12 +130,21 @@ asked for; doc/failures.md). One thing is missed, and one was missed before that
   17.9 mV, so the gain bench now sets a nodeset on vbn at its running value, which leaves the
   figures at the locked corners unchanged to the last digit. The OTA before the 1.5 times bias
   gave 42.7 dB there (same run on commit 5823586, no nodeset).
+  The nodeset is gone since: the OTA's disable pull-ups at L 1 and a start-up device on vbp
+  leave the loop one equilibrium (doc/failures.md), and the row reads 47.5 dB at fs and
+  49.3 dB at ff there; the crossings' loaded gain is 47.8 to 50.0 dB, 48.2 dB at fs_hot
+  (`make cross-ota_gain`, working copy of commit 209aed5, schematic OTA).
 - At fs_hot the pass device needs only 0.129 V of Vsg at 0.5 mA, so with V_OS,top = −52.5 mV
   the OTA must lift VE to about 1.02 V, above its 1.0 V linear top. The window rule misses by
   24 mV. Regulation survives because the OTA output reaches 1.08 V into the pump's load with
   lower gain, and the pump delivers only −43 mV there (pump bench, fs_hot, VE 1.0 V). The
   steady error is 9.5 mV at 0.5 mA, the largest of all crossings. A = 0.075 was chosen at the
-  locked corners only, and fs_hot is a turn-down case that they do not cover.
+  locked corners only, and fs_hot is a turn-down case that they do not cover. The case is kept
+  as the row accuracy_hot_low_vin of signoff/ldo.toml: the steady bench at the locked fs_cold
+  corner moved to 70 C and VIN 1.1 V, 0.5 mA (its passives stay high). It reads 8.2 mV there
+  (`signoff sim signoff/ldo.toml steady --corner fs_cold --at vdd=1.1 --at temp=70 --at
+  iload=0.5m`, commit d10e47f, extracted core). The window rule's own margin stays −24 mV
+  (schematic), and it is not a row.
 
 Other figures worth noting: at ff_hot, ff_rc_high and fs_hot the pass device is slightly in
 triode at 5 mA (window sat_margin_v of −6 to −30 mV), which costs nothing at these fast

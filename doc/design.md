@@ -16,13 +16,21 @@ Input Voltage and 99.1% Current Efficiency" (section III).
 | block | ports | file |
 |---|---|---|
 | ota | VIN VSS EN INP INN OUT CC | ip/ota.spice |
-| offset_ref | VIN VSS EN VR VAIN | ip/offset_ref.spice |
+| offset_ref | VIN VSS EN VR VAIN RDY | ip/offset_ref.spice |
 | ldo_core (offset pump and pass device, drawn) | VIN VSS EN VE VG VR VAIN VOUT PH1_0..7 PH2_0..7 | ip/ldo_core.spice, layout/ldo_core.tcl |
 | phase_gen | VIN VSS CLK EN HOLD PH1_0..7 PH2_0..7 | ip/phase_gen.spice |
 | ldo (top) | VIN VSS VREF VFB VOUT EN CLK HOLD | ip/ldo.spice |
 
 The OTA's non-inverting input is VFB, so a rising VOUT lifts VE and VG and turns the pass device
 down. CC is tied to VOUT inside `ldo`, so the Miller capacitor spans pump and pass device.
+
+Start-up order: EN starts the reference and the phase generator, so the pump samples VR and VAIN
+into its buckets at once. The reference's RDY, which a copy of its mirror current raises once the
+threshold loop runs (0.20 us after EN at fast, VIN 1.8 V; 0.63 us at slow, VIN 1.1 V; ref_startup
+deck with the reference alone), enables the
+OTA and releases the pass gate (the EN pin of `ota` and of `ldo_core`). VOUT therefore rises only
+once the offset VAIN − VR is near its final value; see doc/failures.md for the overshoot this
+prevents.
 
 ## Offset pump
 
@@ -81,6 +89,12 @@ through 2 kohm, a 5 pF stand-in for the gate) it was 71 mV at VIN 1.8 V with VE 
   The divider's ratio is now A + 0.082 = 0.157 (XRTOP 384.3 um, XRBOT 73.4 um), which lifts
   VAIN by 23 mV at VIN 1.8 V. With VE low the offset lies up to 0.082·VIN above the law, and the
   heavy-load bound at slow, VIN 1.1 V keeps 0.13 V by the window rule.
+- With each slice's buckets in one column and B stacked over C (doc/failures.md), the chain
+  carries 107 fF to fixed nets instead of 165 to 195 fF, and the pump loses 0.052·VIN to
+  0.067·VIN at VE = VIN − 0.1 V (pump bench, whole run on commit d10e47f). The divider keeps
+  0.157: the offset at VE's top lies 27 to 43 mV above the law at VIN 1.8 V, which keeps VE
+  lower at light load, and at VE's bottom, where the heavy-load bound binds, the offset is
+  where it was (22 to 26 mV at VIN 1.1 V).
 
 ### Held pump
 
@@ -164,48 +178,62 @@ The oxide bound holds with room: at VIN 1.8 V the largest Vsg with VE on its cla
 `make layout` runs layout/ldo_core.tcl in Magic with the kit's generators and writes
 build/layout/ldo_core.gds; `make layout-png` redraws doc/ldo_core.png.
 
-- Buckets: 32 units of 27.2 um (two per 3 pF bucket) in 4 rows of 8, in a ring of 28 dummy units
-  whose plates are tied to VSS. Slice k has C at (row 0, column k) and (3, 7-k), B at (1, k) and
-  (2, 7-k): each bucket's two units are point-symmetric about the array's centre. Each B unit's
-  bottom plate lies over a metal2 shield tied to its slice's CT.
-- Plates reach metal2 tracks in the channel right of each column; a 24-track metal3 channel across
-  the middle joins each slice's upper and lower units.
+- Buckets: each of the 16 sites holds a stack: a 27.2 um cap_mim_m3_1 unit of C (metal3
+  to metal4, bottom plate CT) with a 25.5 by 29.02 um cap_mim_m3_2 unit of B (metal4 to
+  metal5, top plate BT) over it, the two sharing M, the metal4 plate between them. C's top
+  contacts lie in a strip on its west edge, clear of B's capm2 (Magic's cap2m.8), and B is
+  turned 180 degrees so that its own metal4 contacts lie over that strip. M and BT then face no
+  fixed net, and CT's plate faces the substrate alone. Slice k's two stacks fill rows 0 and 1
+  of column k, so its C and B share a centroid and every slice has the same routes; a ring of
+  20 dummy stacks, every plate on VSS, surrounds the 2 by 8 array.
+- Plates reach three metal2 tracks (CT, M, BT) in the channel right of each column: CT from C's
+  metal3 plate, BT from B's metal5 plate through via4, M across the gap between the slice's
+  two rows, where its two B plates are joined on metal4.
+- VE to VOUT bypass: four more stacks under the pass device, C's metal3 and B's metal5 plates
+  on VOUT, M on VE, fed by a metal4 riser from VE's bus down the left edge (11.8 pF).
 - Slices: one cell, placed above its column eight times: a row of sample switches and the
   inverter, and a row for each bootstrapped switch with XMS in its own deep n-well pocket (the
   kit's ring, tapped to VIN; p-well tapped to S) and the bootstrap MIM over the row. A metal3
   spine joins the rows; VSS, VG, VIN, VE, VSS and VR, VAIN run as metal4 buses across the top.
 - Pass device: one row of 208 fingers, sources to a VIN strap, drains to a VOUT strap, gates to a
   metal2 strap, n-well ring on VIN; XMOFF beside it.
-- ldo_core.area_um2 = 1.7319e5 (clean-clone CI run on commit b029618; 1.7149e5 on commit 07249bd,
-  before the L 1 and L 0.5 devices). The column pitch (61 um, from the slice's width in make layout's log) is set by the slice, not by the
-  29 um units.
+- ldo_core.area_um2 = 1.4232e5 (`signoff run signoff/ldo_core.toml --only drc,lvs,pex` on commit
+  d10e47f; 1.7319e5 with the buckets side by side, clean-clone CI run on commit b029618). The
+  column pitch (61 um, from the slice's width in make layout's log) is set by the slice, not by
+  the 31 um stacks.
 
 A size change: edit the constants at the top of the script and the same size in
 ip/ldo_core.spice (LVS compares them within 1%), then `make layout` and
 `signoff run signoff/ldo_core.toml --only drc,lvs,pex`. Row widths, the spine, the column pitch and
 the switch-row spacing follow the sizes. PASS_NF stays even (source stripes at both ends); XMP's
-ad, as, pd, ps in the schematic are for 208 stripes of 0.29 um and change with it. UNIT is at most
-30 um.
+ad, as, pd, ps in the schematic are for 208 stripes of 0.29 um and change with it. UNIT, B_W
+and B_L are at most 30 um. B_W, B_L and B_DX do not follow UNIT by themselves: B's capm2 must keep
+0.08 um from C's top contacts (Magic's cap2m.8) and 1.34 um from C's metal4 strip on CT (cap2m.11),
+and B's area must stay C's within 1%.
 
 Extraction (Magic, parasitics "c"): the deep n-well pockets become linear capacitance only,
 120 aF/um2 from deep n-well to substrate and from p-well to deep n-well; no diode is extracted.
-Magic also puts 65 fF between the plates of each 27.2 um MIM unit (metal4 over metal3 counted
-through the capm), on top of the MIM device itself.
+Magic also puts about 74 fF between the plates of each C unit and 62 fF between those of each B
+unit (the plates' metal counted through the capm and capm2), on top of the MIM devices (pump
+bench's extracted netlist, stacked buckets).
 
 ### Budgets on the drawn core
 
 The plan's budgets, restated where the pump changed. Figures are from the whole signoff run on
-commit f0108d0 (working tree, extracted core) unless the row names another run.
+commit d10e47f (working tree, extracted core), the regulation rows from `signoff sim
+signoff/ldo.toml regulation` on commit 823dc97, unless the row names another run.
 
 | quantity | plan | now | note |
 |---|---|---|---|
-| switched load g_sc | 3 uS | about 10.5 uS (pump bench, every corner, extracted; working copies of commit 5823586) | 4.6 to 5.0 uS on the schematic with wire-load estimates (commit 77824b7) |
-| pump loss at the top of VE | none | 0.082·VIN, carried by the divider (ratio 0.157) | 0.031·VIN on the schematic |
-| OTA bias | not budgeted | 1.5 times the first (XRB 50.7 um); gm 1.5 to 2.1 mS (ota_gain bench) | the switched load takes up to 16 uA from VE at VIN 1.8 V |
-| α, held pump at 0.5 mA | ≥ 0.45 | 0.750 to 0.817 | held_alpha |
-| held offset drift | not budgeted | 0.56 to 2.31 mV | held_offset_drift |
-| ripple at 5 mA | ≤ 3 mV | 1.3 to 2.9 mV at VIN 1.1 V, 7.0 to 10.1 mV at 1.8 V | ripple, pending |
-| phase margin, held | ≥ 55° | 49.6° light, 85.0° heavy (sf_hot, 1.8 V) | below the plan's 55° budget, within the rows' 45°; 57.4° light before the OTA's bias rose |
+| chain capacitance to fixed nets, a slice | not budgeted | 107 fF (53 fF on CT, 22 on M, 32 on BT), the same in every slice | extracted netlist; 147 fF with the buckets side by side in one column, 165 to 195 fF in the point-symmetric array |
+| switched load g_sc | 3 uS | 6.8 to 7.5 uS (pump bench, every corner) | 4.6 to 5.0 uS on the schematic with wire-load estimates (commit 77824b7); about 10.5 uS in the point-symmetric array |
+| pump loss at the top of VE | none | the divider carries 0.082·VIN (ratio 0.157), the point-symmetric array's loss; the stacked array loses 0.052·VIN to 0.067·VIN, so the delivered offset at VE = VIN − 0.1 V lies 27 to 43 mV above the law at VIN 1.8 V and 24 to 33 mV above it at 1.1 V (pump bench) | the surplus keeps VE further from its top at light load; at VE's bottom the offset is as before (vos_lo_v 22 to 26 mV at 1.1 V) |
+| OTA bias | not budgeted | 1.5 times the first (XRB 50.7 um); gm 1.5 to 2.2 mS (ota_gain bench) | the switched load takes up to about 11 uA from VE at VIN 1.8 V |
+| VE to VOUT bypass | none | 11.8 pF of MIM in the core | ripple 4.66 to 4.27 mV at sf_hot, VIN 1.8 V (doc/failures.md); pm_light 49.8 to 48.6° there |
+| α, held pump at 0.5 mA | ≥ 0.45 | 0.752 to 0.820 | held_alpha |
+| held offset drift | not budgeted | 0.60 to 2.44 mV | held_offset_drift |
+| ripple at 5 mA | ≤ 3 mV | 0.6 to 1.3 mV at VIN 1.1 V, 2.5 to 4.4 mV at 1.8 V | ripple (5 mV) met; the plan's 3 mV budget is missed at VIN 1.8 V at four corners |
+| phase margin, held | ≥ 55° | 48.6° light, 83.1° heavy (sf_hot, 1.8 V) | below the plan's 55° budget, within the rows' 45°; 57.4° light before the OTA's bias rose |
 | bootstrap capacitor | not budgeted | 128 fF against about 30 fF extracted on its nodes | 72 fF lost the gate drive at fs_cold, 1.1 V |
 | quiescent current | ≤ 300 uA | 143 uA (typical, 1.2 V) | 108 uA before the OTA's bias rose |
 
@@ -221,11 +249,13 @@ come with the trim of the offset slope, which is the first digital block.
 | item | plan | here | reason |
 |---|---|---|---|
 | bucket bottom plates | third transfer switch between C and B | shared bottom node M | one switch fewer per slice, no extra p-well |
-| OTA C_c | ≈ 30 pF | 100 pF (34 MIM of 38 um) in series with 300 ohm, which 30 pF bypasses above 18 MHz | gm of 1.5 to 2.1 mS (ota_gain bench, slow to fast, at 1.5 times the first bias) cuts the switched-load error g_sc·(VE − VR)/gm; 100 pF keeps the enable ramp within the start-up row; the resistor's zero holds the held-loop margin at VIN 1.8 V, and the bypass keeps VE held against the pump's entry kicks |
+| OTA C_c | ≈ 30 pF | 100 pF (34 MIM of 38 um) in series with 300 ohm, which 30 pF bypasses above 18 MHz | gm of 1.5 to 2.2 mS (ota_gain bench, slow to fast, at 1.5 times the first bias) cuts the switched-load error g_sc·(VE − VR)/gm; 100 pF keeps the enable ramp within the start-up row; the resistor's zero holds the held-loop margin at VIN 1.8 V, and the bypass keeps VE held against the pump's entry kicks |
 | OTA topology | folded cascode | recycling folded cascode with a mirror output stage | 1.45× the transconductance for the same current, output to VIN − 0.1 V |
 | OTA high clamp | VIN − 0.1 V | none | a clamp that holds the overload leaks enough at VIN − 0.1 V to cost the gain there; the pump carries VE to VG below VIN |
 | A | 0.17 to 0.2 | 0.075 (VR 0.135 V), divider ratio 0.157 | window rule above; the divider carries the drawn pump's loss of 0.082·VIN |
 | pass W | ≈ 1200 um | 1040 um in 208 fingers | the light-load turn-down at fast binds (window above), and a smaller device lifts Vsg there |
-| bucket B | MIM over substrate | MIM over a shield tied to C's top | its bottom plate then sits across C and takes no charge from VG at each entry |
+| bucket B | MIM over substrate | cap_mim_m3_2 stacked over C's cap_mim_m3_1, the two sharing M | M and BT face no fixed net, and CT needs no shield; an earlier metal2 shield under B, tied to CT, itself loaded CT |
+| VE to VOUT | C_c only | 11.8 pF of MIM from VE to VOUT in the drawn core, besides C_c | each entering slice's charge comes from VOUT's 200 pF rather than through the nulling resistor |
+| reference outputs, start-up | VR, VAIN | VR, VAIN and RDY, which enables the OTA and releases the pass gate | the OTA brought VOUT up before VAIN − VR had settled, and VOUT overshot |
 | reference outputs | not given | 1.8 kohm from each buffer to its decoupling array | the buckets return up to 10 uA; 5 kohm moved VR 30 mV |
 | phase generator | eight non-overlap slices | one break-before-make pair per counter bit, shared by slices k and k + 4 | X_(k+4) = ¬X_k; half the transistors |

@@ -321,8 +321,9 @@ runs were not kept.
   Cause: not shown by a run for each row. The pump bench on the extracted core gives a switched
   load of 10.5 to 12.5 uS against 4.6 to 5.0 uS on the schematic, and the extracted netlist has
   the long CT, M and BT routes described above, so each entry moves more charge through VE and VG.
-  Fix: not yet; the rows are in signoff/pending. The next step is a layout with each slice's
-  buckets nearer its switches.
+  Fix: the section below (a 128 fF bootstrap, the divider at the drawn loss, the OTA at 1.5
+  times its bias; then each slice's buckets in one column, B stacked over C, and a bypass from
+  VE to VOUT).
 
 ## The extracted core at VIN 1.8 V
 
@@ -369,9 +370,30 @@ and phase generator.
   period, so the slices do not deliver the same offset: the common-centroid array gives slices
   0 and 7 routes of about 430 um across the middle channel and slices 3 and 4 about 60 um, and
   their parasitics differ by 8 fF on BT and 13 fF on CT. VR carries 9 mV peak to peak from the
-  buckets' return charge. Fix: not yet; routes of equal length for every slice, or a narrower
-  slice so that the column pitch falls from 61 um to the buckets' 36.5 um, are the mends at the
-  cause.
+  buckets' return charge. Fix, in three steps, each shown with `signoff sim signoff/ldo.toml
+  regulation --corner C --at vdd=1.8` on working copies of commit 209aed5 (extracted core):
+  - Each slice's four units in one column of the array (C in rows 0 and 3, B in rows 1 and 2),
+    so every slice has the same routes and no route crosses the array: the chain's capacitance
+    to fixed nets is 147 fF in every slice (165 to 195 fF before), the switched load 8.4 to
+    8.9 uS (pump bench, every corner). Ripple 4.66 mV at fast, 4.97 mV at typical. With the
+    shorter routes BT held less charge, and the VG-side XMTG at L 1 let B's top float further
+    above VG after the pump bench's VE step: p-well forward bias 0.36 V at fast and 0.37 V at
+    sf_hot, VIN 1.8 V (row 0.35 V). At L 0.7 the entry dip of VG is the same (21.8 mV against
+    21.7 mV at fast) and the forward bias 0.20 and 0.24 V; L 0.5 gave 35.7 mV of dip. With L 0.7
+    the ripple was 3.79 to 5.17 mV over the five corners, 5.17 mV at sf_hot.
+  - B (cap_mim_m3_2, metal4 to metal5) drawn over C (cap_mim_m3_1) on the shared plate M, so
+    M and BT face no fixed net and the metal2 shield under B is gone: 107 fF to fixed nets a
+    slice (53 fF on CT, 22 on M, 32 on BT), switched load 6.8 to 7.2 uS, entry dip 19.0 mV at
+    fast; ripple 3.68 to 4.66 mV, worst at sf_hot. Written out over one pump cycle (fast, VIN
+    1.8 V, the column array): VE dips 10 mV at each entry and recovers in about 10 ns, and VG
+    follows it; the entering chain's charge reaches VE through the OTA's Miller network, where
+    the 300 ohm nulling resistor sits in series with C_c, so each kick's area on VE is about
+    its charge times that resistor.
+  - 11.8 pF from VE to VOUT in the core (four stacks), which takes the entry charge from VOUT's
+    200 pF: 3.56 mV at fast and 4.27 mV at sf_hot, pm_light 48.6 deg at sf_hot, VIN 1.8 V (the
+    pm bench; 49.8 deg without it). In a copy of the regulation deck, 5 pF gave 4.84 mV and
+    9.8 pF 4.54 mV against 5.17 mV at sf_hot on the column array.
+  The figures of every corner are in the README's table, from the whole run.
 
 - **A starved DC state of the OTA's bias.** Symptom: at fs, 70 C, res and cap high, VIN 1.1 V
   the ota_gain bench printed 33.1 dB, gm 0.19 mS and 17 uA with the OTA at 1.5 times its bias
@@ -385,6 +407,24 @@ and phase generator.
   there, and the same figures as before at the locked corners. The start-up's release
   threshold is still set by vbn alone; a start-up that also watches the cascode bias would
   rule the state out, and is not built.
+- **The starved state stays without the nodeset; the loaded gain hot at VIN 1.1 V.** Symptom:
+  at fs, 70 C, res and cap high, VIN 1.1 V the ota_gain bench without its nodeset still solved
+  to vbn 0.494 V, vbp 0.093 V, 17.1 uA and 33.1 dB, and with it the loaded gain was 45.9 dB
+  against the 46 dB row (ota_loaded_gain_hot_low_vin). Cause: device currents there (copy of
+  the bench deck): the lvt disable pull-ups at L 0.35 and Vgs = 0 leaked. XMOFFC put 0.19 uA
+  into vbpc, whose branch carries 1.2 uA, and XMOFFP 0.16 uA into vbp; they lift the cascode
+  gate toward cut-off and cut the bias by 17% (89 against 107 uA, gm 1.20 against 1.45 mS).
+  XMPULL (2/0.35) leaked 0.40 uA into OUT with 0.43 uS, a seventh of the OTA's output
+  conductance. With vbn forced and swept (hand runs: the loop's excess current into vbn), the
+  bias loop had three equilibria there, at fs, 100 C, VIN 1.1 V and at fs, 70 C, VIN 1.0 V,
+  and one at every locked corner; the starved one keeps vbn high enough for XMSN to hold the
+  start-up off. Fix: XMOFFP, XMOFFC, XMOFFM, XMOFFO at L 1 and XMPULL at 4/1, and a start-up
+  device XMSV (2/2, gate on vbp) that lifts the start node when vbp falls far below its running
+  level (0.09 V starved against 0.79 V running at fs, 70 C); running, it passes 0.3 to 0.45 uA
+  against XMSN's four units. Each alone leaves one equilibrium at those three points;
+  together, one at all of them and at every locked corner. The bench's nodeset is gone:
+  47.5 dB at that point, 49.3 dB at fast there, and no lower gain or gm at any locked corner
+  (signoff sim of ota_gain, working copy of commit 209aed5, schematic OTA).
 - **The window bench stalls on the extracted core.** Symptom: `signoff sim signoff/ldo.toml window
   --corner typical` (working copy of commit 5823586 with the divider at 0.157) was still in
   dynamic gmin stepping after 19 minutes, and was stopped. Cause: not shown by a run; the bench's
@@ -401,5 +441,36 @@ and phase generator.
   VOUT rises), yet VG stays at 1.65 V, below
   the 1.68 V that turns the pass device down to 0.5 mA, and VOUT climbs until VAIN catches up
   at about 1.3 us. The OTA at its higher bias brings VOUT up sooner, before the reference has
-  settled. Fix: not yet. A VAIN buffer that starts with VR, or a pump held until the
-  reference is ready, is the mend at the cause.
+  settled. Fix: the next entry.
+- **Enable overshoot at VIN 1.8 V, mended.** Symptom: the entry above (136.8 mV at fast, VIN
+  1.8 V, 0.5 mA). Cause, from VOUT, VG, VE, VR and VAIN written out over the first 2.5 us of a
+  copy of the regulation deck (fast, VIN 1.8 V, extracted core): the OTA, enabled with EN at
+  0.1 us, brought VOUT to 0.8 V by 0.42 us, while the reference was still starting. VAIN sourced
+  up to 21 uA into the buckets' first charge through its follower and reached only 0.11 V at
+  0.5 us (0.25 V settled), and VR overshot to 0.22 V at 0.55 us (0.15 V settled) as the
+  threshold loop settled from its kick; VAIN − VR stayed below zero until 0.75 us, and VG sat
+  at 1.65 V with VE at its top. With the OTA alone held until 1.3 us (an ideal source in that
+  copy, for the diagnosis only) VOUT still rose to 0.44 V, because VG = VE + VAIN − VR less the
+  loss stayed below the light-load gate voltage with VE at VIN; with the OTA and the pass gate
+  both held until 0.9 us the overshoot was gone (20.4 mV, VOUT's settled peak).
+  Fix: the reference has an output RDY, raised by a copy of its mirror current charging
+  0.24 pF to an inverter's trip (0.43 us after EN at fast, VIN 1.8 V; 0.92 us at slow, VIN
+  1.1 V, reference alone); RDY, not EN, enables the OTA and holds the pass gate off, while EN
+  still runs the pump, which charges its buckets meanwhile. VR and VAIN are unchanged (ref_startup
+  deck, every locked corner at VIN 1.1 and 1.8 V, within 0.1 uV). The figure at fast, VIN 1.8 V
+  has a floor: VOUT's settled light-load peak there is 820 mV (accuracy 20.4 mV), so the row's
+  24 mV leaves 3.6 mV for any transient. `signoff sim signoff/ldo.toml regulation --corner fast
+  --at vdd=1.8` (working copy of commit 209aed5, extracted core) now gives 20.39 mV, the settled
+  peak, with accuracy, load regulation, ripple and settling within 0.01 mV, 0.005 mV/mA and 1 ns of
+  before; a copy of the typical, VIN 1.8 V deck gives 13.98 mV, also its settled peak. Start-up at
+  slow, 0 C, VIN 1.1 V, 5 mA is 3.38 us (startup bench; 2.48 us in the README's whole run).
+- **The ready timer against the start-up at VIN 1.1 V.** Symptom: on the whole `signoff run
+  signoff/ldo.toml` of commit d10e47f the accuracy row read 35.1 mV at slow, VIN 1.1 V: VOUT was
+  765 mV when the regulation bench's first window opened at 3.2 us (0.5 mA), and reached 0.8 V
+  at about 3.4 us; start-up at slow, 0 C, VIN 1.1 V, 5 mA read 3.58 us. Cause: RDY came 0.92 us
+  after EN there, and the OTA then slews VE through C_c and the 11.8 pF bypass for about
+  2.3 us. Fix: the timer's capacitor at 0.12 pF (was 0.24 pF). Copies of the regulation deck of
+  that run with the capacitor changed: at 0.06 pF the enable overshoot at fast, VIN 1.8 V was
+  27.2 mV (row 24 mV); at 0.12 pF 19.5 mV there, and VOUT at slow, VIN 1.1 V was 802 mV at
+  3.2 us; at 0.16 pF 798 mV. RDY now comes 0.20 us after EN at fast, VIN 1.8 V and 0.63 us at
+  slow, VIN 1.1 V (ref_startup deck, reference alone). The row figures are in the README.
