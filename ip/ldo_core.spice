@@ -86,8 +86,10 @@ XMOFF VG EN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 * Without this capacitor that charge reaches VE through the amplifier's Miller network, where
 * the nulling resistor (300 ohm) holds each kick on VE and VG for some 10 ns: the 40 MHz part of
 * the ripple. Direct capacitance from VE to VOUT takes the charge from VOUT's 200 pF instead. As
-* a Miller capacitor without a resistor it adds a right-half-plane zero at gm/(2 pi 12 pF), above
-* 100 MHz at 0.5 mA. Four stacks: C's plate on VOUT below, B's on VOUT above, M on VE between.
+* a Miller capacitor without a resistor it adds a right-half-plane zero at gm/(2 pi 11.8 pF), gm
+* the pass device's: pm_light at sf_hot, VIN 1.8 V was 49.8 deg without it and 48.8 deg with
+* 9.8 pF (copies of the pm deck, buckets side by side), 48.6 deg as drawn (whole run, d10e47f).
+* Four stacks: C's plate on VOUT below, B's on VOUT above, M on VE between.
 XCDC0 VE VOUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.48 pF a unit, 11.8 pF in all
 XCDC1 VE VOUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 XCDC2 VE VOUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2

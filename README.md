@@ -25,17 +25,13 @@ restores gate drive at low VIN. Every block is hand-written SPICE on sky130A tra
 Every figure below is from the extracted core (ldo_core drawn by layout/ldo_core.tcl, extracted
 by Magic with capacitance only; the OTA, the reference and the phase generator are schematics):
 the worst value over the locked corners and the VIN values each row names. The figures are from
-the whole `signoff run signoff/ldo.toml` on commit d10e47f in a working tree (63 minutes); its
-verdict was SIGNOFF FAIL, because the reference's ready timer then left VOUT 35 mV low at slow,
-VIN 1.1 V when the regulation bench's first window opened (accuracy 35.1 mV), and because four
-rows it met were still on the pending list. Commit 823dc97 halves the timer's capacitor, adds
-the row accuracy_hot_low_vin and takes those four rows off the list; the rows of the regulation
-and startup benches below are from `signoff sim signoff/ldo.toml regulation` and `... startup`
-at every point of their rows on that commit, and accuracy_hot_low_vin from `signoff sim` of the
-steady bench at its point on d10e47f. `signoff run signoff/ldo_core.toml` on d10e47f: DRC clean
-(the kit's KLayout deck and Magic's rules), LVS match, the planted layout fault caught by LVS,
-SIGNOFF OPEN (the tool row core_accuracy only). The clean-clone CI run is named in
-doc/ci-time.md.
+the clean-clone `.ci/run` on commit 727cbe5 (empty HOME, 55 minutes), which ended SIGNOFF OPEN on
+both configurations: the only open items are model_load_regulation (the model is not built)
+and core_accuracy's extracted item (a tool row; its schematic item, which simulates the
+extracted core, stands in). In that run the drawn core is clean in DRC (the kit's KLayout deck
+and Magic's rules) and matches its schematic in LVS, and the planted layout fault is caught by
+LVS. The whole `signoff run signoff/ldo.toml` on commit d10e47f before it read 35.1 mV of
+accuracy at slow, VIN 1.1 V, with the reference's ready timer at 0.24 pF (doc/failures.md).
 
 | row | worst figure | where | limit | status |
 |---|---|---|---|---|
@@ -52,12 +48,12 @@ doc/ci-time.md.
 | gate_drive_limit (with the 15 mA pulse) | 0.918 V | slow, 1.1 V | ≤ 1.8 V | met |
 | ota_startup | 0.29 us | slow, 1.1 V | ≤ 2 us | met |
 | reference_startup | 1.11 us | slow, 1.1 V | ≤ 2 us | met |
-| core_accuracy (ldo_core.toml) | 10.9 mV | fast, 1.8 V, 0.5 mA | ≤ 24 mV | met by the item that simulates the extracted core; the extracted item is a tool row (pending) |
+| core_accuracy (ldo_core.toml) | 11.1 mV | fast, 1.8 V, 0.5 mA | ≤ 24 mV | met by the item that simulates the extracted core; the extracted item is a tool row (pending) |
 | low_vin_stretch (VIN 1.0 V, 2 mA) | 1.49 mV | slow, 0 C | ≤ 24 mV | met (stretch) |
 | ripple_stretch | 4.39 mV | sf_hot, 1.8 V | ≤ 2 mV | missed (stretch, gates nothing) |
 | model_load_regulation | none | | ≤ 25 % | open: the model is not built |
 
-Rows of the project's own configuration, on the same runs:
+Rows of the project's own configuration, on the same run:
 
 | row | worst figure | where | limit | status |
 |---|---|---|---|---|
@@ -72,7 +68,7 @@ Rows of the project's own configuration, on the same runs:
 | ota_loaded_gain | 48.4 dB | slow | ≥ 46 dB | met |
 | ota_loaded_gain_hot_low_vin | 47.5 dB | fs, 70 C, res and cap high, 1.1 V | ≥ 46 dB | met; 49.3 dB at ff, 70 C, 1.1 V |
 | accuracy_hot_low_vin | 8.2 mV | fs, 70 C, res and cap high, 1.1 V, 0.5 mA | ≤ 24 mV | met |
-| accuracy_mismatch_high_vin (30 samples) | 13.4 mV | fast, 70 C, 1.8 V, 0.5 mA | ≤ 24 mV | met; 8.8 to 13.4 mV over the samples |
+| accuracy_mismatch_high_vin (30 samples) | 13.5 mV | fast, 70 C, 1.8 V, 0.5 mA | ≤ 24 mV | met; 8.6 to 13.5 mV over the samples |
 | short_gate_drive (VOUT held near 0 V) | 1.551 V | slow, 1.8 V | ≤ 1.8 V | met |
 | enable_overshoot | 19.5 mV | fast, 1.8 V | ≤ 24 mV | met; 7.5 to 9.6 mV elsewhere |
 

@@ -87,3 +87,11 @@ extraction 11 s, core_accuracy 339 s and the layout fault 6 s. Its figures equal
 whole `signoff run` on commit f0108d0 in a working tree, which took 4190 s for ldo.toml's spec
 check while other runs shared the machine. The run minutes by bench were not measured for this
 run. CI is 30 minutes over the aim and 60 minutes inside the limit.
+
+The clean-clone `.ci/run` on commit 727cbe5 (empty HOME, 8 cores; each slice's buckets in one
+column with B stacked over C, the 11.8 pF bypass, the reference's ready signal, the row
+accuracy_hot_low_vin) took 55 minutes (3273 s): make test 2 s, the spec check of ldo.toml
+2881 s and its faults 33 s, then ldo_core.toml with DRC 8 s, LVS and extraction 8 s,
+core_accuracy 348 s and the layout fault 5 s. The stacked array has fewer shapes than the
+side-by-side one, and DRC of the core fell from 30 to 8 s. The run minutes by bench were not
+measured for this run. CI is 25 minutes over the aim and 65 minutes inside the limit.

@@ -219,9 +219,9 @@ bench's extracted netlist, stacked buckets).
 
 ### Budgets on the drawn core
 
-The plan's budgets, restated where the pump changed. Figures are from the whole signoff run on
-commit d10e47f (working tree, extracted core), the regulation rows from `signoff sim
-signoff/ldo.toml regulation` on commit 823dc97, unless the row names another run.
+The plan's budgets, restated where the pump changed. Figures are from the clean-clone CI run on
+commit 727cbe5 (extracted core), unless the row names another run; the chain's capacitance is
+read from the extracted netlist of the pump bench.
 
 | quantity | plan | now | note |
 |---|---|---|---|
@@ -229,9 +229,9 @@ signoff/ldo.toml regulation` on commit 823dc97, unless the row names another run
 | switched load g_sc | 3 uS | 6.8 to 7.5 uS (pump bench, every corner) | 4.6 to 5.0 uS on the schematic with wire-load estimates (commit 77824b7); about 10.5 uS in the point-symmetric array |
 | pump loss at the top of VE | none | the divider carries 0.082·VIN (ratio 0.157), the point-symmetric array's loss; the stacked array loses 0.052·VIN to 0.067·VIN, so the delivered offset at VE = VIN − 0.1 V lies 27 to 43 mV above the law at VIN 1.8 V and 24 to 33 mV above it at 1.1 V (pump bench) | the surplus keeps VE further from its top at light load; at VE's bottom the offset is as before (vos_lo_v 22 to 26 mV at 1.1 V) |
 | OTA bias | not budgeted | 1.5 times the first (XRB 50.7 um); gm 1.5 to 2.2 mS (ota_gain bench) | the switched load takes up to about 11 uA from VE at VIN 1.8 V |
-| VE to VOUT bypass | none | 11.8 pF of MIM in the core | ripple 4.66 to 4.27 mV at sf_hot, VIN 1.8 V (doc/failures.md); pm_light 49.8 to 48.6° there |
+| VE to VOUT bypass | none | 11.8 pF of MIM in the core | ripple 4.66 to 4.27 mV at sf_hot, VIN 1.8 V, stacked buckets; pm_light 49.8 to 48.8° there with 9.8 pF, buckets side by side (copies of the decks, doc/failures.md) |
 | α, held pump at 0.5 mA | ≥ 0.45 | 0.752 to 0.820 | held_alpha |
-| held offset drift | not budgeted | 0.60 to 2.44 mV | held_offset_drift |
+| held offset drift | not budgeted | 0.58 to 2.44 mV | held_offset_drift |
 | ripple at 5 mA | ≤ 3 mV | 0.6 to 1.3 mV at VIN 1.1 V, 2.5 to 4.4 mV at 1.8 V | ripple (5 mV) met; the plan's 3 mV budget is missed at VIN 1.8 V at four corners |
 | phase margin, held | ≥ 55° | 48.6° light, 83.1° heavy (sf_hot, 1.8 V) | below the plan's 55° budget, within the rows' 45°; 57.4° light before the OTA's bias rose |
 | bootstrap capacitor | not budgeted | 128 fF against about 30 fF extracted on its nodes | 72 fF lost the gate drive at fs_cold, 1.1 V |

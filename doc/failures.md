@@ -391,8 +391,9 @@ and phase generator.
     its charge times that resistor.
   - 11.8 pF from VE to VOUT in the core (four stacks), which takes the entry charge from VOUT's
     200 pF: 3.56 mV at fast and 4.27 mV at sf_hot, pm_light 48.6 deg at sf_hot, VIN 1.8 V (the
-    pm bench; 49.8 deg without it). In a copy of the regulation deck, 5 pF gave 4.84 mV and
-    9.8 pF 4.54 mV against 5.17 mV at sf_hot on the column array.
+    pm bench). On the column array, copies of the regulation deck at sf_hot gave 4.84 mV with
+    5 pF and 4.54 mV with 9.8 pF against 5.17 mV, and copies of the pm deck 48.8 deg with 9.8 pF
+    against 49.8 deg.
   The figures of every corner are in the README's table, from the whole run.
 
 - **A starved DC state of the OTA's bias.** Symptom: at fs, 70 C, res and cap high, VIN 1.1 V
