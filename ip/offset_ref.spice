@@ -68,12 +68,13 @@ XMOFFVA VAIN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2
 XMPT TM P VIN VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.15 uA like MPD2, more while the kick holds P low
 XCT TM VSS sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ 0.12 pF: RDY 0.20 us after EN at fast, 1.8 V, 0.63 us at slow, 1.1 V; 0.24 pF left VOUT 35 mV low at 3.2 us at slow, 1.1 V, 0.06 pF let it overshoot 27 mV at fast, 1.8 V
 XMTR TM ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ empties CT while disabled
-* The inverter trips near VIN/2, so the wait is longest at VIN 1.8 V, where light load leaves VE
-* least room, and shortest at 1.1 V, where start-up time is specified. CT ends at VIN: no static current.
+* The inverter trips near VIN/2, so at one corner the wait grows with VIN; across corners the
+* mirror's current sets it, and the slow corner at 1.1 V waits longest (XCT's figures). CT ends at
+* VIN: no static current.
 XMRP RN TM VIN VIN sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1: little current while CT passes the trip point
-XMRN RN TM VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRN RN TM VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1 like XMRP, for the same small crowbar current
 XMRIP RDY RN VIN VIN sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two enable inputs, about 30 fF
-XMRIN RDY RN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMRIN RDY RN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds RDY low while disabled and during the wait
 
 * DECOUPLING
 XCR1 VR VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35

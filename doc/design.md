@@ -28,9 +28,11 @@ Start-up order: EN starts the reference and the phase generator, so the pump sam
 into its buckets at once. The reference's RDY, which a copy of its mirror current raises once the
 threshold loop runs (0.20 us after EN at fast, VIN 1.8 V; 0.63 us at slow, VIN 1.1 V; ref_startup
 deck with the reference alone), enables the
-OTA and releases the pass gate (the EN pin of `ota` and of `ldo_core`). VOUT therefore rises only
-once the offset VAIN − VR is near its final value; see doc/failures.md for the overshoot this
-prevents.
+OTA and releases the pass gate (the EN pin of `ota` and of `ldo_core`). RDY is a timer, not a
+level check: it holds VOUT back while the reference starts, and its capacitor is a compromise
+between the overshoot at fast, VIN 1.8 V (19.5 mV, row 24 mV) and the start-up at slow, VIN
+1.1 V (VOUT 802 mV when the regulation bench's first window opens at 3.2 us); doc/failures.md
+has both.
 
 ## Offset pump
 
