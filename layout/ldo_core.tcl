@@ -313,6 +313,12 @@ proc stack {name x y} {
     select clear
 }
 set BMW [expr {$B_W / 2.0 + 1.745}]      ;# B's metal4 half width, about its own centre
+# a stack's BT on its CT: B's metal5 plate (east edge x + 12.58) east over C's metal4 strip on CT
+# (x + 14.03 to 14.51), via4 down just east of that strip
+proc bt_to_ct {x y} {
+    P m5 [expr {$x + 12.3}] [expr {$y - 0.8}] [expr {$x + 15.6}] [expr {$y + 0.8}]
+    V4 [expr {$x + 15.1}] $y
+}
 set ylow [expr {[uy 1] - 7.0}]
 set yhigh [expr {[uy -1] + $UH + 3.0}]
 for {set r -1} {$r <= 2} {incr r} {
@@ -320,10 +326,9 @@ for {set r -1} {$r <= 2} {incr r} {
         set x [ux $c]; set y [uy $r]
         if {$r < 0 || $r > 1 || $c < 0 || $c > 7} {
             stack DUM_${r}_$c $x $y
-            # all plates on VSS: M to CT's contact strip on metal4, BT down to it through via4
+            # all plates on VSS: M to CT's contact strip on metal4, BT down to it
             P m4 [expr {$x + 12.9}] [expr {$y - 1.0}] [expr {$x + 14.2}] [expr {$y + 1.0}]
-            P m5 [expr {$x + 12.3}] [expr {$y - 0.8}] [expr {$x + 15.6}] [expr {$y + 0.8}]
-            V4 [expr {$x + 15.1}] $y
+            bt_to_ct $x $y
             continue
         }
         stack XS${c}_U$r $x $y
@@ -475,8 +480,7 @@ for {set i 0} {$i < $NCD} {incr i} {
     stack XCD$i $x $ycd
     # VOUT: C's bottom plate up to the drain strap, B's top plate down to C's contact strip
     P m3 [expr {$x - 10.0}] [expr {$ycd + 13.0}] [expr {$x + 10.0}] [expr {$yout1 + 0.1}]
-    P m5 [expr {$x + 12.3}] [expr {$ycd - 0.8}] [expr {$x + 15.6}] [expr {$ycd + 0.8}]
-    V4 [expr {$x + 15.1}] $ycd
+    bt_to_ct $x $ycd
 }
 # VE: a metal4 bus along the stacks' lower edge, fed by a riser down the left from VE's bus
 set yve [expr {$ycd - $UH - 1.0}]
