@@ -394,7 +394,7 @@ and phase generator.
     pm bench). On the column array, copies of the regulation deck at sf_hot gave 4.84 mV with
     5 pF and 4.54 mV with 9.8 pF against 5.17 mV, and copies of the pm deck 48.8 deg with 9.8 pF
     against 49.8 deg.
-  The figures of every corner are in the README's table, from the whole run.
+  The figures of every corner are in the README's table, from the clean-clone CI run on 727cbe5.
 
 - **A starved DC state of the OTA's bias.** Symptom: at fs, 70 C, res and cap high, VIN 1.1 V
   the ota_gain bench printed 33.1 dB, gm 0.19 mS and 17 uA with the OTA at 1.5 times its bias
@@ -474,4 +474,4 @@ and phase generator.
   that run with the capacitor changed: at 0.06 pF the enable overshoot at fast, VIN 1.8 V was
   27.2 mV (row 24 mV); at 0.12 pF 19.5 mV there, and VOUT at slow, VIN 1.1 V was 802 mV at
   3.2 us; at 0.16 pF 798 mV. RDY now comes 0.20 us after EN at fast, VIN 1.8 V and 0.63 us at
-  slow, VIN 1.1 V (ref_startup deck, reference alone). The row figures are in the README.
+  slow, VIN 1.1 V (ref_startup deck, reference alone). The row figures are in the README (CI run on 727cbe5).
