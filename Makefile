@@ -4,24 +4,31 @@ PYTHON ?= python3
 
 .PHONY: sim window test signoff lock clean layout layout-png crossings $(CROSS_BENCHES:%=cross-%)
 
+# the configurations simulate the drawn core, so every target that runs one builds it first
+GDS = build/layout/ldo_core.gds
+
 # regulation bench at one corner, figures printed
-sim:
+sim: $(GDS)
 	signoff sim $(CONFIG) regulation --corner $(CORNER) --samples 0 --at vdd=1.2
 
 # pass-device window at the five corners and the chosen A
-window:
+window: $(GDS)
 	$(PYTHON) scripts/window.py --config $(CONFIG)
 
 # drawn core: offset pump and pass device, from the kit's generators
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
+	rm -f $(GDS)
+	$(MAKE) --no-print-directory $(GDS)
+
+$(GDS): layout/ldo_core.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ldo_core.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
-	test -s build/layout/ldo_core.gds
+	test -s $(GDS)
 
 # picture of the drawn core for the datasheet
-layout-png: layout
-	$(PYTHON_EXE) layout/png.py build/layout/ldo_core.gds doc/ldo_core.png
+layout-png: $(GDS)
+	$(PYTHON_EXE) layout/png.py $(GDS) doc/ldo_core.png
 
 # own tests: measurement scripts and planted-fault patches
 test:
@@ -36,7 +43,7 @@ CROSS_BENCHES = ota_gain ota_startup ref_startup pump phase_gen phase_gen_illega
 
 crossings: $(CROSS_BENCHES:%=cross-%)
 
-$(CROSS_BENCHES:%=cross-%): cross-%:
+$(CROSS_BENCHES:%=cross-%): cross-%: $(GDS)
 	mkdir -p build/crossings
 	rm -f build/crossings/$*.log
 	for corner in $(CROSS_CORNERS); do \
@@ -51,7 +58,7 @@ $(CROSS_BENCHES:%=cross-%): cross-%:
 	  fi; \
 	done
 
-signoff:
+signoff: $(GDS)
 	signoff run $(CONFIG)
 
 lock:

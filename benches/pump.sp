@@ -1,5 +1,5 @@
 * offset pump block bench: switched load, R1 junction and oxide figures, delivered V_OS
-* VR and VAIN are the reference's nominal outputs at A = 0.075 (divider ratio 0.157), through 2 kohm
+* VR and VAIN come from the offset reference itself, which the pump loads as in the regulator
 * PHASES, non-overlapping, 200 ohm drivers
 Vph2_0 ph2s_0 0 PULSE(0 {vdd} 1.5n 0.5n 0.5n 96.5n 200n)
 Rph2_0 ph2s_0 ph2_0 200
@@ -41,14 +41,15 @@ Ren en_s en 1k
 Vve ve_s 0 PWL(0 0.2 2u 0.2 2.01u {vdd-0.1} 4u {vdd-0.1})
 Vam ve_s ve_m 0
 Rve ve_m ve 100
-Vvr vr_s 0 0.135
-Rvr vr_s vr 2k
-Vva va_s 0 {0.157*vdd}
-Rva va_s vain 2k
+* REFERENCE, enabled with the pump; its RDY releases the pass gate as in the regulator
+Xref vin 0 en vr vain rdy offset_ref
+Cw_vr vr 0 20f $ wire load est., reference to pump, 100 um
+Cw_vain vain 0 20f $ wire load est., reference to pump, 100 um
+Cw_rdy rdy 0 20f $ wire load est., reference to core
 * NEXT STAGE: the pass device inside the core, VOUT held at 0.8 V
 Vop vop_s 0 0.8
 Rop vop_s vout 0.1
-Xp vin 0 en ve vg vr vain vout ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7
+Xp vin 0 rdy ve vg vr vain vout ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7
 + ph2_0 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 ph2_7 ldo_core
 .tran 1n 4u
 .control
@@ -88,8 +89,12 @@ let fwd = vecmax(fwd)
 let oxide = vecmax(ox)
 echo "pwell_fwd_max_v = $&fwd"
 echo "oxide_max_v = $&oxide"
+meas tran vr_hi avg v(vr) from=3.4u to=4.0u
+meas tran vain_hi avg v(vain) from=3.4u to=4.0u
 let vos_lo = vg_lo - ve_lo
 let vos_hi = vg_hi - ve_hi
+let vos_ref = vain_hi - vr_hi
+echo "vos_ref_v = $&vos_ref"
 echo "vos_lo_v = $&vos_lo"
 echo "vos_hi_v = $&vos_hi"
 .endc

@@ -1,6 +1,9 @@
 * cueshift-ldo steady state: VOUT error at one load
 
 .include ip/ldo.spice
+.include ip/ota.spice
+.include ip/offset_ref.spice
+.include ip/phase_gen.spice
 .include benches/harness.inc
 
 * HOLD

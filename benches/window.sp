@@ -9,13 +9,9 @@ VO vout 0 0.8
 * the pump idle: phases low, EN high, so the pass device and the off switches load g
 VEN2 en2_s 0 {vdd}
 REN2 en2_s en2 1k
-XP vin 0 en2 ve g vr2 vain2 vout 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ldo_core
+XP vin 0 en2 ve g vr vain vout 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ldo_core
 VVE ve_s 0 {vdd/2}
 RVE ve_s ve 1k
-VVR vr2_s 0 0.135
-RVR vr2_s vr2 2k
-VVA va2_s 0 {0.157*vdd}
-RVA va2_s vain2 2k
 
 * ONE FINGER OF THE PASS DEVICE, for its Vt: the extracted core's devices are renumbered
 VSGR vin gr 0

@@ -1,8 +1,11 @@
 * BOOTSTRAPPED TRANSFER SWITCH
 * S is the bucket side: the main switch's p-well and the bootstrap reference sit there, because
 * that node is the lower one while the slice samples, so no junction forward-biases when VE or
-* VG is high. In transfer the gate rides about 0.85*VIN above S, so every oxide stays within VIN.
-.subckt pump_bsw VIN VSS ON ONB S D ltg=0.35
+* VG is high. In transfer the gate rides about 0.85*VIN above R, the bootstrap reference, so every
+* oxide stays within VIN. R is the slice's CT for both switches: VE drives it, so the charge that
+* lifts the bootstrap nodes at each entry comes from VE. Taken from BT, as first drawn, it came
+* out of bucket B and was lost offset.
+.subckt pump_bsw VIN VSS ON ONB S D R ltg=0.35
 * main switch, deep n-well
 * The p-well and deep n-well junctions come from the drawn pocket after extraction; the
 * switch's own drain junction (ad, pd) models the p-well to channel diode that could forward-bias.
@@ -20,8 +23,8 @@ XMPY Y ON VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.55 l=1 ad=0.16 as=0.16 pd=1.68
 * XMPY's off current reaches S through XMY and XMBS while the switch is on. At L 0.35 it was
 * 35 nA a switch at fast, 70 C, and emptied the held slices into VG; at L 1 it is below 1 nA.
 
-* on phase: cap between S and G
-XMBS BT G S VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* on phase: cap between R and G
+XMBS BT G R VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMTG G Y T T sky130_fd_pr__pfet_01v8_lvt w=1 l={ltg} ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets how fast G rises
 XMY Y G BT VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeps the top switch on as BT rises
 XMY2 Y ON BT VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ start kick while BT is low
@@ -33,18 +36,17 @@ XMY2 Y ON BT VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 
 * replaces a third transfer switch between the two bottom plates.
 .subckt pump_slice VIN VSS VE VG VR VAIN PH1 PH2
 * buckets
-* Each 3 pF bucket is two units (the MIM generators stop at 30 um): C's are 27.2 um metal3 to
-* metal4 MIM, 3.001 pF against 2.994 pF for one 38.5 um plate at typical; B's are metal4 to metal5
-* MIM of the same 740 um2, drawn over C's so that the two share M, the plate between them. M and
-* BT then face no fixed net, and CT's plate faces the substrate alone (the earlier side-by-side
-* buckets needed a metal2 shield under B, tied to CT, which itself loaded CT). A slice's two
-* stacks fill one column of the array, so C and B share a centroid and every slice has the same
-* routes (unequal routes made slices deliver unequal offsets: a tone at one slice's period).
-* Bottom plates (c1) go on CT, which VE drives, and on M, so that VG's own node carries no plate.
+* Each 3 pF bucket is two 27.2 um MIM units (the generator stops at 30 um): 3.001 pF against
+* 2.994 pF for one 38.5 um plate at typical. A slice's four units fill one column of the array,
+* C, B, B, C, so C and B share a centroid and every slice has the same routes (unequal routes made
+* slices deliver unequal offsets: a tone at one slice's period). Every top plate is on M, so M
+* faces no fixed net; C's bottom plate is CT, which VE drives; B's bottom plate is BT, drawn over
+* a metal2 shield tied to CT, so its plate capacitance lands across the chain and not on VSS.
+* Charge that M or BT lend to a fixed net comes out of B and is lost offset.
 XCC0 M CT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ C, half of 3 pF: 4 slices in series-pairs give 6 pF against the 1 pF pass gate, alpha ~0.85
 XCC1 M CT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ C, other half
-XCB0 BT M sky130_fd_pr__cap_mim_m3_2 w=25.5 l=29.02 $ B, half of 3 pF; narrower than C so that its capm2 clears C's top contacts
-XCB1 BT M sky130_fd_pr__cap_mim_m3_2 w=25.5 l=29.02 $ B, other half
+XCB0 M BT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ B, half of 3 pF
+XCB1 M BT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ B, other half
 
 * sample switches
 XM1C CT PH1 VR VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ settles 3 pF in < 20 ns
@@ -54,7 +56,7 @@ XM1B BT PH1 VAIN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3
 * transfer switches
 XINVP ONB PH2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XINVN ONB PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSWE VIN VSS PH2 ONB CT VE pump_bsw
+XSWE VIN VSS PH2 ONB CT VE CT pump_bsw
 * VG's switch closes after VE's, so that VE lifts an entering slice's chain and its parasitics
 * from the sample levels before VG joins. Pump bench, fast, VIN 1.8 V, extracted core with the
 * buckets side by side (147 fF from the chain to fixed nets): with XMTG at L 0.5 VG dipped 36 mV
@@ -62,7 +64,7 @@ XSWE VIN VSS PH2 ONB CT VE pump_bsw
 * floats above a lagging VG after the bench's fast VE step, which forward-biases this switch's
 * p-well: 0.20 V at L 0.7 against 0.36 V at L 1 (0.24 and 0.37 V at sf_hot). With the stacked
 * buckets (107 fF) and L 0.7: 19 mV and 0.24 V (0.25 V at sf_hot).
-XSWG VIN VSS PH2 ONB BT VG pump_bsw ltg=0.7 $ XMTG at L 0.7 delays the gate
+XSWG VIN VSS PH2 ONB BT VG CT pump_bsw ltg=0.7 $ XMTG at L 0.7 delays the gate
 
 .ends pump_slice
 
@@ -89,15 +91,15 @@ XMOFF VG EN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 * a Miller capacitor without a resistor it adds a right-half-plane zero at gm/(2 pi 11.8 pF), gm
 * the pass device's: pm_light at sf_hot, VIN 1.8 V was 49.8 deg without it and 48.8 deg with
 * 9.8 pF (copies of the pm deck, buckets side by side), 48.6 deg as drawn (whole run, d10e47f).
-* Four stacks: C's plate on VOUT below, B's on VOUT above, M on VE between.
-XCDC0 VE VOUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.48 pF a unit, 11.8 pF in all
-XCDC1 VE VOUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-XCDC2 VE VOUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-XCDC3 VE VOUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-XCDB0 VOUT VE sky130_fd_pr__cap_mim_m3_2 w=25.5 l=29.02
-XCDB1 VOUT VE sky130_fd_pr__cap_mim_m3_2 w=25.5 l=29.02
-XCDB2 VOUT VE sky130_fd_pr__cap_mim_m3_2 w=25.5 l=29.02
-XCDB3 VOUT VE sky130_fd_pr__cap_mim_m3_2 w=25.5 l=29.02
+* Eight units under the pass device, bottom plates on VOUT, which carries 200 pF anyway.
+XCD0 VE VOUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.48 pF a unit, 11.8 pF in all
+XCD1 VE VOUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+XCD2 VE VOUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+XCD3 VE VOUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+XCD4 VE VOUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+XCD5 VE VOUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+XCD6 VE VOUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+XCD7 VE VOUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 
 * PASS DEVICE
 * 208 fingers of 5 um (W 1040 um): at VIN 1.1 V, 5 mA, 0 C the gate needs 0.72 V at slow

@@ -45,8 +45,8 @@ XMOFFVR VR ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.5
 
 * VAIN DIVIDER AND BUFFER
 XMSW VT ENB VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16 $ < 0.2% of the divider
-XRTOP VT TA VSS sky130_fd_pr__res_high_po w=0.35 l=384.3 $ 445 kohm in all: 4 uA at 1.8 V
-XRBOT TA VSS VSS sky130_fd_pr__res_high_po w=0.35 l=73.4 $ ratio 0.157 = A + the drawn pump's loss 0.082, with heads, switch and buffer
+XRTOP VT TA VSS sky130_fd_pr__res_high_po w=0.35 l=397.1 $ 445 kohm in all: 4 uA at 1.8 V
+XRBOT TA VSS VSS sky130_fd_pr__res_high_po w=0.35 l=60.6 $ ratio 0.129 = A + 0.054 for the drawn pump's loss at the top of VE, with heads, switch and buffer
 XMPD2 D2 P VIN VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.15 uA into the tap
 XMPS NS P VIN VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twin of MPD2
 XMNS NS NS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W 4: weak inversion

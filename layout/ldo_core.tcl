@@ -6,11 +6,8 @@
 set PASS_NF   208    ;# pass-device fingers
 set PASS_W    5.0    ;# pass-device finger width, um
 set PASS_L    0.35
-set UNIT      27.2   ;# C's unit MIM side, um; two units a 3 pF bucket
-set B_W       25.5   ;# B's unit (metal4 to metal5 MIM), the same 740 um2 as C's: narrower, so
-set B_L       29.02  ;#   its capm2 clears C's top contacts and C's metal4 strip on CT
-set B_DX      -1.44  ;# B's centre from C's
-set NCD       4      ;# VE to VOUT bypass stacks, 2.96 pF each
+set UNIT      27.2   ;# bucket unit MIM side, um; two units a 3 pF bucket
+set NCD       8      ;# VE to VOUT bypass units, 1.48 pF each
 set SAMP_W    1.5    ;# sample switches XM1C, XM1M, XM1B
 set SAMP_L    0.15
 set XFER_W    3.0    ;# transfer switch XMS
@@ -23,7 +20,7 @@ set CB_W      8.0    ;# bootstrap MIM side, um (8.5 breaks capm.8 against the vi
 set TP   0.56   ;# metal2 track pitch in a device row
 set SP   1.5    ;# metal3 spine pitch in a slice, past the bucket nets
 set CP   0.9    ;# metal2 and metal3 track pitch in the bucket array
-set SGAP 2.0    ;# gap between stack rows (metal5 1.6, metal4 plates 1.2)
+set GAP  3.0    ;# gap between unit rows, for the M and BT joins and M's lead
 
 set out build/layout/ldo_core.gds
 if {[info exists ::env(LAYOUT_OUT)]} {set out $::env(LAYOUT_OUT)}
@@ -191,11 +188,11 @@ edit
 # nets last, 1.5 um apart against coupling
 set SPINE {CT M BT VIN VE VSS VG VR VAIN ONB PH2 PH1}
 
-proc bsw_devs {p S D} {
+proc bsw_devs {p S D R} {
     global XFER_W XFER_L TG_L_E TG_L_G
     return [list \
         [list ${p}XMS nx $XFER_W $XFER_L $p.G $S $D $S] \
-        [list ${p}XMBS n 0.5 0.15 $p.G $S $p.BT VSS] \
+        [list ${p}XMBS n 0.5 0.15 $p.G $R $p.BT VSS] \
         [list ${p}XMY n 0.5 0.15 $p.G $p.BT $p.Y VSS] \
         [list ${p}XMY2 n 0.5 0.15 PH2 $p.BT $p.Y VSS] \
         [list ${p}XMB0 n 0.5 0.15 ONB VSS $p.BT VSS] \
@@ -217,7 +214,7 @@ proc row_width {devs} {
     return $x
 }
 # spine x of each net, right of the widest row
-set SX0 [expr {[row_width [bsw_devs E CT VE]] + 4.0}]
+set SX0 [expr {[row_width [bsw_devs E CT VE CT]] + 4.0}]
 set spx {}
 set i 0
 foreach n $SPINE {
@@ -241,15 +238,16 @@ set rc [row 0 0 [list \
 set ybot_s [lindex $rc 2]
 # bootstrapped switch rows: G (to VG, bucket B) below, E (to VE, bucket C) above
 set bsw_upper {G ONB PH2 VIN Y}
-set bsw_lower {BT T S D VSS X G Y VIN}
-proc bsw_row {p S D yc} {
+set bsw_lower {BT T S D R VSS X G Y VIN}
+proc bsw_row {p S D R yc} {
     global bsw_upper bsw_lower CB_W
     set up {}; foreach n $bsw_upper {if {[llength [split $n .]] == 1 && $n in {G Y BT T X}} {lappend up $p.$n} else {lappend up $n}}
     set lo {}
     foreach n $bsw_lower {
-        if {$n eq "S"} {lappend lo $S} elseif {$n eq "D"} {lappend lo $D} elseif {$n in {G Y BT T X}} {lappend lo $p.$n} else {lappend lo $n}
+        if {$n eq "R" && $R eq $S} continue
+        if {$n eq "S"} {lappend lo $S} elseif {$n eq "D"} {lappend lo $D} elseif {$n eq "R"} {lappend lo $R} elseif {$n in {G Y BT T X}} {lappend lo $p.$n} else {lappend lo $n}
     }
-    set r [row 0 $yc [bsw_devs $p $S $D] $up $lo {} [ext_of [list VIN VSS PH2 ONB $S $D]]]
+    set r [row 0 $yc [bsw_devs $p $S $D $R] $up $lo {} [ext_of [lsort -unique [list VIN VSS PH2 ONB $S $D $R]]]]
     set tr [lindex $r 1]
     # bootstrap capacitor over the nfets: bottom plate down to BT, top plate to T on the left
     set ybt [dict get $tr "d $p.BT"]
@@ -270,9 +268,9 @@ proc bsw_row {p S D yc} {
 }
 # a switch row reaches this far below its centre; the E row sits 2.5 um further up so that the
 # two deep n-well pockets keep their 6.3 um
-set BLO [expr {$XFER_W / 2.0 + 0.92 + 0.6 + 8 * $TP + 0.5}]
-set rg [bsw_row G BT VG [expr {[lindex $rc 3] + $BLO + 0.6}]]
-set ra [bsw_row E CT VE [expr {[lindex $rg 3] + $BLO + 2.5}]]
+set BLO [expr {$XFER_W / 2.0 + 0.92 + 0.6 + 9 * $TP + 0.5}]
+set rg [bsw_row G BT VG CT [expr {[lindex $rc 3] + $BLO + 0.6}]]
+set ra [bsw_row E CT VE CT [expr {[lindex $rg 3] + $BLO + 2.5}]]
 set ytop_s [lindex $ra 3]
 set xend_s [expr {[dict get $spx PH1] + 1.0}]
 foreach n $SPINE {
@@ -284,91 +282,81 @@ puts "slice: rows end at [lindex $rc 0] [lindex $rg 0] [lindex $ra 0], spine $SX
 # ---------- TOP ----------
 load ldo_core -force
 edit
-set UH [expr {$B_L / 2.0 + 0.405}]       ;# stack's half height: B's metal4 plate and metal5 strip
-set UW [expr {$UNIT / 2.0 + 0.93}]       ;# C's metal3 half width
+set UH [expr {$UNIT / 2.0 + 0.2}]        ;# unit's metal3 half height
+set UW [expr {$UNIT / 2.0 + 0.93}]       ;# unit's metal3 half width
 set SLW [expr {$xend_s + 1.5}]
 set PITCH [expr {max(2 * $UW + 7.0, $SLW)}]
-set RP [expr {2 * $UH + $SGAP}]
+set RP [expr {2 * $UH + $GAP}]
 proc ux {c} {global PITCH; return [expr {$c * $PITCH}]}
 proc uy {r} {global RP; return [expr {-$r * $RP}]}
 # channel track x right of column c, j = 0..2 (CT M BT of the column's slice)
 proc tx {c j} {global UW CP; return [expr {[ux $c] + $UW + 1.2 + $j * $CP}]}
-proc V4 {x y} {C m4 $x $y 1.18 1.18; C m5 $x $y 1.6 1.6; C via4 $x $y 1.18 1.18}
 
-# BUCKET ARRAY: each site is a stack, C (metal3 to metal4 MIM, bottom plate CT) with B (metal4 to
-# metal5 MIM, top plate BT) over it; the two share M, the plate between them, so M and BT face
-# no fixed net and CT needs no shield. C's top contacts lie in a strip on its west edge, under
-# B's metal4 and clear of B's capm2; B is turned 180 degrees so that its own contacts to M lie
-# over that strip. Slice k's two stacks fill rows 0 and 1 of column k, so its C and B share a
-# centroid and every slice has the same routes (unequal routes made slices deliver unequal
-# offsets: a tone at one slice's period in VOUT). Ring of dummy stacks around, plates on VSS.
-set cdef [gendef sky130_fd_pr__cap_mim_m3_1 [list w $UNIT l $UNIT ccov +5]]
-set bdef [gendef sky130_fd_pr__cap_mim_m3_2 [list w $B_W l $B_L]]
-proc stack {name x y} {
-    global cdef bdef B_DX
-    place $cdef ${name}_XCC $x $y
-    box 0 0 0 0
-    getcell $bdef 180 child 0 0 parent [g [expr {$x + $B_DX}]] [g $y]
-    identify ${name}_XCB
-    select clear
-}
-set BMW [expr {$B_W / 2.0 + 1.745}]      ;# B's metal4 half width, about its own centre
-# a stack's BT on its CT: B's metal5 plate (east edge x + 12.58) east over C's metal4 strip on CT
-# (x + 14.03 to 14.51), via4 down just east of that strip
-proc bt_to_ct {x y} {
-    P m5 [expr {$x + 12.3}] [expr {$y - 0.8}] [expr {$x + 15.6}] [expr {$y + 0.8}]
-    V4 [expr {$x + 15.1}] $y
-}
-set ylow [expr {[uy 1] - 7.0}]
+# BUCKET ARRAY: slice k's four units fill column k, C in rows 0 and 3 and B in rows 1 and 2, so
+# its C and B share a centroid and every slice has the same routes (unequal routes made slices
+# deliver unequal offsets: a tone at one slice's period in VOUT). Every top plate (metal4) is on
+# M, which then faces no fixed net; C's bottom plate is CT, which VE drives; B's bottom plate is
+# BT, over a metal2 shield tied to CT, so BT's plate faces CT and not the substrate. Charge that
+# M or BT lend to fixed nets comes out of B and is lost offset; charge on CT comes from VE.
+# Ring of dummy units around, both plates on VSS.
+set ucd [gendef sky130_fd_pr__cap_mim_m3_1 [list w $UNIT l $UNIT]]
 set yhigh [expr {[uy -1] + $UH + 3.0}]
-for {set r -1} {$r <= 2} {incr r} {
+set xtp [expr {$UNIT / 2.0 - 2.0}]         ;# top plate's east edge region, clear of the bottom-plate strip
+for {set r -1} {$r <= 4} {incr r} {
     for {set c -1} {$c <= 8} {incr c} {
         set x [ux $c]; set y [uy $r]
-        if {$r < 0 || $r > 1 || $c < 0 || $c > 7} {
-            stack DUM_${r}_$c $x $y
-            # all plates on VSS: M to CT's contact strip on metal4, BT down to it
-            P m4 [expr {$x + 12.9}] [expr {$y - 1.0}] [expr {$x + 14.2}] [expr {$y + 1.0}]
-            bt_to_ct $x $y
+        if {$r < 0 || $r > 3 || $c < 0 || $c > 7} {
+            place $ucd DUM_${r}_$c $x $y
+            # top and bottom plate together, tied to VSS through the ring
+            P m4 [expr {$x + $xtp}] [expr {$y - 1.0}] [expr {$x + $UW - 0.02}] [expr {$y + 1.0}]
             continue
         }
-        stack XS${c}_U$r $x $y
-        # CT: C's bottom plate (metal3) east to its track
-        P m3 [expr {$x + $UW - 0.1}] [expr {$y - 6.3}] [tx $c 0] [expr {$y - 5.7}]
-        V2 [tx $c 0] [expr {$y - 6.0}]
-        # BT: B's top plate (metal5) east, then down to its track
-        P m5 [expr {$x + 12.0}] [expr {$y - 0.8}] [expr {[tx $c 2] + 0.8}] [expr {$y + 0.8}]
-        V4 [tx $c 2] $y
-        V3 [tx $c 2] $y
-        V2 [tx $c 2] $y
-    }
-    if {$r == 0} {
-        # M: the slice's two B plates (metal4) joined across the gap between its rows, then east
-        for {set c 0} {$c <= 7} {incr c} {
-            set xb [expr {[ux $c] + $B_DX}]
-            set yg [expr {-$RP / 2.0}]
-            P m4 [expr {$xb - $BMW}] [expr {$yg - $SGAP / 2.0 - 0.1}] [expr {$xb + $BMW}] [expr {$yg + $SGAP / 2.0 + 0.1}]
-            P m4 [expr {$xb + $BMW - 0.5}] [expr {$yg - 0.5}] [expr {[tx $c 1] + 0.25}] [expr {$yg + 0.5}]
-            V3 [tx $c 1] $yg
-            V2 [tx $c 1] $yg
+        if {$r == 0 || $r == 3} {set kind C; set bot 0} else {set kind B; set bot 2}
+        place $ucd XS${c}_XC${kind}[expr {$r < 2 ? 0 : 1}] $x $y
+        if {$kind eq "C" || $r == 1} {
+            # bottom plate (metal3) east to its track; row 2's BT joins row 1's below
+            P m3 [expr {$x + $UW - 0.1}] [expr {$y - 0.3}] [tx $c $bot] [expr {$y + 0.3}]
+            V2 [tx $c $bot] $y
+        }
+        if {$r < 3} {
+            # M: top plates joined on metal4 across the gap below
+            P m4 [expr {$x - 4.0}] [expr {$y - 13.0}] [expr {$x + 4.0}] [expr {[uy [expr {$r + 1}]] + 13.0}]
         }
     }
+    if {$r == 1} {
+        for {set c 0} {$c <= 7} {incr c} {
+            set x [ux $c]
+            # BT: B's two bottom plates joined on metal3 across their gap
+            P m3 [expr {$x - $UW}] [uy 2] [expr {$x + $UW}] [uy 1]
+            # metal2 shield under B, out to the CT track
+            P m2 [expr {$x - $UW - 1.0}] [expr {[uy 2] - $UH - 1.0}] [expr {[tx $c 0] + 0.15}] [expr {[uy 1] + $UH + 1.0}]
+        }
+    }
+}
+# M's lead: from the join in the gap under row 0, east on metal4 to its track
+set ygm [expr {[uy 0] - $UH - $GAP / 2.0}]
+for {set c 0} {$c <= 7} {incr c} {
+    P m4 [expr {[ux $c] + 3.0}] [expr {$ygm - 0.3}] [expr {[tx $c 1] + 0.25}] [expr {$ygm + 0.3}]
+    V3 [tx $c 1] $ygm
+    V2 [tx $c 1] $ygm
 }
 # dummy ring joined on metal4
 for {set c -1} {$c <= 7} {incr c} {
-    foreach r {-1 2} {
-        P m4 [expr {[ux $c] + 14.2}] [expr {[uy $r] - 1.0}] [expr {[ux [expr {$c + 1}]] - 15.5}] [expr {[uy $r] + 1.0}]
+    foreach r {-1 4} {
+        P m4 [expr {[ux $c] + $xtp}] [expr {[uy $r] - 1.0}] [expr {[ux [expr {$c + 1}]] - 5.0}] [expr {[uy $r] + 1.0}]
     }
 }
-for {set r -1} {$r <= 1} {incr r} {
+for {set r -1} {$r <= 3} {incr r} {
     foreach c {-1 8} {
         P m4 [expr {[ux $c] - 6.0}] [uy $r] [expr {[ux $c] - 4.0}] [uy [expr {$r + 1}]]
     }
 }
-# channel tracks (metal2), straight down each column's channel
-for {set k 0} {$k < 8} {incr k} {
-    for {set n 0} {$n < 3} {incr n} {
+# channel tracks (metal2), each from its lowest lead up to the slice: CT from row 3, M from the
+# gap under row 0, BT from row 1
+foreach n {0 1 2} y0 [list [expr {[uy 3] - 0.3}] [expr {$ygm - 0.3}] [expr {[uy 1] - 0.3}]] {
+    for {set k 0} {$k < 8} {incr k} {
         set xa [tx $k $n]
-        P m2 [expr {$xa - 0.15}] $ylow [expr {$xa + 0.15}] $yhigh
+        P m2 [expr {$xa - 0.15}] $y0 [expr {$xa + 0.15}] $yhigh
     }
 }
 
@@ -428,7 +416,7 @@ label_on VSS m4 $xvss [dict get $busy VSS]
 
 # PASS DEVICE: interdigitated fingers, source stripes to the VIN strap above the middle,
 # drain stripes to the VOUT strap below, gates to a metal2 strap along the top
-set ypass [expr {[uy 2] - $UH - 6.0 - $PASS_W / 2.0}]
+set ypass [expr {[uy 4] - $UH - 6.0 - $PASS_W / 2.0}]
 set half [expr {($PASS_NF * $PASS_L + ($PASS_NF + 1) * 0.29) / 2.0}]
 set xmoff0 [expr {$xvg + 2.0}]
 set xpass [expr {$xmoff0 + 12.0 + $half}]
@@ -472,19 +460,23 @@ V3 $xvg $yg
 label_on VG m4 $xvg [dict get $busy VG]
 label_on VOUT m3 [expr {$xr + 2.5}] [expr {($yout1 + $yout2) / 2.0}]
 
-# VE TO VOUT BYPASS: stacks under the pass device, C's and B's outer plates on VOUT, M on VE
+# VE TO VOUT BYPASS: units under the pass device, bottom plates on VOUT (which carries 200 pF
+# anyway), top plates on VE
 set ycd [expr {$yout1 - 4.0 - $UH}]
 set xcd0 [expr {$xmoff0 + 40.0}]
+set yve [expr {$ycd - $UH - 1.5}]
 for {set i 0} {$i < $NCD} {incr i} {
     set x [expr {$xcd0 + $i * 35.0}]
-    stack XCD$i $x $ycd
-    # VOUT: C's bottom plate up to the drain strap, B's top plate down to C's contact strip
+    place $ucd XCD$i $x $ycd
+    # VOUT: bottom plate up to the drain strap
     P m3 [expr {$x - 10.0}] [expr {$ycd + 13.0}] [expr {$x + 10.0}] [expr {$yout1 + 0.1}]
-    bt_to_ct $x $ycd
+    # VE: top plate down to the bus
+    P m4 [expr {$x - 5.0}] $yve [expr {$x + 5.0}] [expr {$ycd - 13.0}]
 }
-# VE: a metal4 bus along the stacks' lower edge, fed by a riser down the left from VE's bus
-set yve [expr {$ycd - $UH - 1.0}]
-P m4 [expr {$xleft - 3.0}] [expr {$yve - 0.5}] [expr {$xcd0 + ($NCD - 1) * 35.0 + 10.0}] [expr {$ycd - $UH + 0.3}]
+# VOUT strap on past the pass device, over the last units
+P m3 $xr $yout1 [expr {$xcd0 + ($NCD - 1) * 35.0 + 10.0}] $yout2
+# VE: a metal4 bus along the units' lower edge, fed by a riser down the left from VE's bus
+P m4 [expr {$xleft - 3.0}] [expr {$yve - 0.5}] [expr {$xcd0 + ($NCD - 1) * 35.0 + 5.0}] [expr {$yve + 0.5}]
 P m4 [expr {$xleft - 3.0}] [expr {$yve - 0.5}] [expr {$xleft - 2.0}] [dict get $busy VE]
 
 # XMOFF beside the pass device: EN on its gate track
