@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed twice by reading and hand calculation, before any simulation (R1 to R9,
-then S1 to S3). The corners were then reviewed on the schematic (C1 to C5). Each row gives the
+then S1 to S3). The corners were then reviewed on the schematic (C1 to C5), and the drawn core on
+its extraction (E1 to E8; E2, E3 and E8 are not taken up yet). Each row gives the
 failing case, its severity, the fix, the run that covers it and what that run showed. Unless a
 row says otherwise, the figures are from the whole ``signoff run signoff/ldo.toml`` of the
 clean-clone CI run on commit 47e83ad (schematic).
@@ -167,3 +168,56 @@ clean-clone CI run on commit 47e83ad (schematic).
        1.8 V with XMTG at L 1 (whole signoff run on commit f0108d0), 0.246 V at sf_hot, 1.8 V
        with XMTG at L 0.7 and the stacked buckets (whole run on commit d10e47f); no diode is
        extracted, so no run could show a solver stall on one
+   * - E1
+     - The drawn core's B units and half of its bypass were cap_mim_m3_2 stacked over C, not the
+       cap_mim_m3_1 buckets the specification names, and metal5 covered the array.
+     - high
+     - every bucket and bypass unit cap_mim_m3_1, slice k's four units in column k (C, B, B, C)
+       with dummies; every top plate on M, B's bottom plate BT over a metal2 shield tied to CT;
+       the VG switch bootstrapped from CT; the divider at the new loss (ratio 0.129)
+     - DRC, LVS and every row of both configurations on the extracted core; pump bench
+       (chain capacitance, delivered offset); ripple
+     - whole ``signoff run`` of both configurations on commit 56f64dd (extracted): DRC and LVS
+       clean, no cap_mim_m3_2 in the core; 133 fF from the chain to fixed nets a slice
+       (CT 87.7, M 18.1, BT 27.0) against 107 fF stacked; ripple 3.88 mV at worst (typical,
+       1.8 V), 3.74 mV at sf_hot and 3.61 mV at fast, 1.8 V, against 4.39 mV at sf_hot on the
+       stacked core; every locked row met except the two that are not built
+   * - E4
+     - ``make sim`` on a fresh clone stopped on the missing drawn core.
+     - medium
+     - every make target that runs a configuration depends on the GDS, which is drawn when
+       missing or older than its script
+     - ``make sim`` on a fresh clone, then ``.ci/run`` on the same clone
+     - ``make sim`` on a fresh clone of the closing commit drew the core and ran, then ``.ci/run``
+       on the same clone passed (doc/ci-time.md)
+   * - E5
+     - ip/ota.spice is a recycling current-mirror OTA, with no cascode in its signal path, but
+       the documents called it a recycling folded cascode.
+     - medium
+     - named for what it is in the README and doc/design.md; the table of changes says why the
+       folded cascode was left, with its figures
+     - reading README.md and doc/design.md
+     - the table of changes cites VE at 1.661 V at fast, 70 C, VIN 1.8 V, 0.5 mA (steady deck
+       copy, commit a67b418) and the folded cascode's loaded gain of 24 to 71 V/V at VIN − 0.3 V
+   * - E6
+     - core_accuracy's extracted item stood as a 'tool:' row, but the failure came from listing
+       the undrawn blocks as cells.
+     - medium
+     - signoff/ldo_core.toml lists only the drawn ldo_core; the steady deck includes the other
+       blocks' files, which signoff drops where they are cells
+     - core_accuracy, extracted item, at every corner of ldo_core.toml
+     - 11.6 mV at fast, VIN 1.8 V, 0.5 mA, the extracted item judged and passed; the
+       configuration ends SIGNOFF PASS (whole run on commit 56f64dd)
+   * - E7
+     - At slow, 0 C, 5 mA the regulator with the pump held 24 mV to about the same VIN as
+       without it: the divider's k·VIN covered a loss that exists only at VE's top.
+     - high
+     - the least-loss plates and the CT-bootstrapped VG switch halve the loss (about
+       0.035·(VE − VR)); k = 0.054 lowers the offset at VE's bottom by 28 mV; the remaining
+       conflict with the light-load rows at A = 0.075 is recorded in doc/design.md
+     - pump bench at every corner; steady and baseline decks at slow, 0 C, 5 mA, VIN 0.97 to
+       0.88 V
+     - at VE's bottom the delivered offset is VAIN − VR, −0.2 mV at slow, 1.1 V (+26 mV on commit
+       a67b418); at slow, 0 C, 5 mA the regulator gives 2.1, 13.6, 66.5 and 216.1 mV at VIN 0.97,
+       0.94, 0.91 and 0.88 V against 4.2, 15.0, 41.2 and 86.4 mV without the pump, so both hold
+       24 mV to about 0.93 V; not mended, the conflict is in doc/design.md (commit 56f64dd)

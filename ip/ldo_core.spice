@@ -20,7 +20,7 @@ XMPT T G VIN T sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 XMG1 G VIN X VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode keeps G-X oxide within VIN; L 0.5 for low leakage
 XMG0 X ONB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPY Y ON VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.55 l=1 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ holds the top switch off
-* XMPY's off current reaches S through XMY and XMBS while the switch is on. At L 0.35 it was
+* XMPY's off current reaches R through XMY and XMBS while the switch is on. At L 0.35 it was
 * 35 nA a switch at fast, 70 C, and emptied the held slices into VG; at L 1 it is below 1 nA.
 
 * on phase: cap between R and G
@@ -63,7 +63,8 @@ XSWE VIN VSS PH2 ONB CT VE CT pump_bsw
 * at each entry, at L 0.7 22 mV, at L 1 22 mV too; but the longer the delay, the further B's top
 * floats above a lagging VG after the bench's fast VE step, which forward-biases this switch's
 * p-well: 0.20 V at L 0.7 against 0.36 V at L 1 (0.24 and 0.37 V at sf_hot). With the stacked
-* buckets (107 fF) and L 0.7: 19 mV and 0.24 V (0.25 V at sf_hot).
+* buckets (107 fF) and L 0.7: 19 mV and 0.24 V (0.25 V at sf_hot). Side by side in cap_mim_m3_1
+* with this switch bootstrapped from CT: 12.6 to 14.3 mV and 0.23 V at worst (sf_hot, 1.8 V).
 XSWG VIN VSS PH2 ONB BT VG CT pump_bsw ltg=0.7 $ XMTG at L 0.7 delays the gate
 
 .ends pump_slice
@@ -84,7 +85,7 @@ XS7 VIN VSS VE VG VR VAIN PH1_7 PH2_7 pump_slice
 XMOFF VG EN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the pass device off in < 1 us; L 1: 72 nA into VG at fast with L 0.35, 1.6 nA now
 
 * VE TO VOUT BYPASS
-* An entering slice lifts its chain's parasitics (about 107 fF) from the sample levels to VE.
+* An entering slice lifts its chain's parasitics (about 133 fF) from the sample levels to VE.
 * Without this capacitor that charge reaches VE through the amplifier's Miller network, where
 * the nulling resistor (300 ohm) holds each kick on VE and VG for some 10 ns: the 40 MHz part of
 * the ripple. Direct capacitance from VE to VOUT takes the charge from VOUT's 200 pF instead. As

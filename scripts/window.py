@@ -17,11 +17,11 @@ VSG_OXIDE = 1.8  # largest source-to-gate voltage
 VIN_TOP = 1.8  # V_OS = A*(VIN - VIN_TOP)
 A_STEP = 0.005
 MARGIN_MIN = 0.025  # 4 sigma of V_OS from mismatch
-# The pump's loss: each entering slice charges its parasitics partly from VG, so with VE at the
-# top of its range the pump delivers PUMP_LOSS*VIN less offset than VAIN - VR, and about none at
-# the bottom (benches/pump.sp on the extracted core, fast, VIN 1.8 V: 69 mV at VE 1.7 V). The divider's ratio is
-# A + PUMP_LOSS, so that V_OS = A*(VIN - VIN_TOP) holds where the light-load bound binds.
-PUMP_LOSS = 0.082
+# The pump's loss: each entering slice charges the parasitics of M and BT partly from VG, so the
+# pump delivers less offset than VAIN - VR, about 0.035*(VE - VR) on the drawn core (pump bench,
+# every corner). The divider (offset_ref's XRTOP and XRBOT, the one place it is set) adds
+# PUMP_LOSS*VIN to VAIN, which the rule takes as lost at the top of VE and not at the bottom.
+PUMP_LOSS = 0.054
 
 SUMMARY = re.compile(r"^window (\S+) vdd=([0-9.]+): (.*)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")

@@ -15,9 +15,9 @@ restores gate drive at low VIN. Every block is hand-written SPICE on sky130A tra
 
 | block | what it is |
 |---|---|
-| ota | self-biased recycling folded cascode, NMOS input, low output clamp, Miller capacitor to VOUT with a bypassed nulling resistor |
-| offset_ref | VR from an nfet_01v8 threshold, VAIN from a res_high_po divider, start-up, and RDY, which enables the OTA and releases the pass gate once the reference runs; A = 0.075, and the divider adds k = 0.082 for the drawn pump's loss (doc/design.md) |
-| ldo_core | the drawn core: the offset pump (eight interleaved slices of two 3 pF MIM buckets, B stacked over C, bootstrapped deep n-well switches), the pass device (pfet_01v8_lvt, L 0.35 um, W 1040 um in 208 fingers) and 11.8 pF from VE to VOUT; layout/ldo_core.tcl |
+| ota | self-biased recycling current-mirror OTA (the specification names a folded cascode; doc/design.md says why it was left): NMOS pair split 3:1, PMOS diodes at the folding nodes, one PMOS pull-up with a mirrored NMOS pull-down, low output clamp, Miller capacitor to VOUT with a bypassed nulling resistor |
+| offset_ref | VR from an nfet_01v8 threshold, VAIN from a res_high_po divider, start-up, and RDY, which enables the OTA and releases the pass gate once the reference runs; A = 0.075, and the divider adds k = 0.054 for the drawn pump's loss at the top of VE (doc/design.md) |
+| ldo_core | the drawn core: the offset pump (eight interleaved slices of two 3 pF cap_mim_m3_1 buckets, each slice's four units in one column of a common-centroid array with dummies, bootstrapped deep n-well switches), the pass device (pfet_01v8_lvt, L 0.35 um, W 1040 um in 208 fingers) and 11.8 pF from VE to VOUT; layout/ldo_core.tcl |
 | phase_gen | self-correcting Johnson counter, per-slice non-overlap, HOLD clock gate |
 
 ## Results
@@ -25,63 +25,61 @@ restores gate drive at low VIN. Every block is hand-written SPICE on sky130A tra
 Every figure below is from the extracted core (ldo_core drawn by layout/ldo_core.tcl, extracted
 by Magic with capacitance only; the OTA, the reference and the phase generator are schematics):
 the worst value over the locked corners and the VIN values each row names. The figures are from
-the clean-clone `.ci/run` on commit 727cbe5 (empty HOME, 55 minutes), which ended SIGNOFF OPEN on
-both configurations: the only open items are model_load_regulation (the model is not built)
-and core_accuracy's extracted item (a tool row; its schematic item, which simulates the
-extracted core, stands in). In that run the drawn core is clean in DRC (the kit's KLayout deck
-and Magic's rules) and matches its schematic in LVS, and the planted layout fault is caught by
-LVS. The whole `signoff run signoff/ldo.toml` on commit d10e47f before it read 35.1 mV of
-accuracy at slow, VIN 1.1 V, with the reference's ready timer at 0.24 pF (doc/failures.md).
+the clean-clone `.ci/run` on commit CI_COMMIT (empty HOME, CI_MINUTES minutes). It ended SIGNOFF
+OPEN on signoff/ldo.toml, whose only open items are model_load_regulation (the model is not
+built) and reference_stability (its bench is not built), and SIGNOFF PASS on
+signoff/ldo_core.toml. In that run the drawn core is clean in DRC (the kit's KLayout deck and
+Magic's rules) and matches its schematic in LVS, and the three planted faults are caught.
 
 | row | worst figure | where | limit | status |
 |---|---|---|---|---|
-| function_typical | 4.3 mV | typical, 1.2 V | ≤ 24 mV | met |
-| accuracy | 10.8 mV | fast, 1.8 V | ≤ 24 mV | met; 3.1 to 9.9 mV at the 9 other points |
-| accuracy_mismatch (30 samples) | 4.3 mV | slow, 0 C, 1.1 V, 5 mA | ≤ 24 mV | met |
-| load_regulation | 0.68 mV/mA | fast, 1.8 V | ≤ 2 mV/mA | met |
-| load_step_settling (to 5 mV) | 0.76 us | fs_cold, 1.8 V | ≤ 2 us | met |
-| ripple at 5 mA | 4.39 mV | sf_hot, 1.8 V | ≤ 5 mV | met; 2.5 to 3.7 mV at the other corners at 1.8 V, 0.6 to 1.3 mV at 1.1 V |
-| pm_light (held pump) | 48.6° | sf_hot, 1.8 V | ≥ 45° | met |
-| pm_heavy (held pump) | 83.1° | sf_hot, 1.8 V | ≥ 45° | met |
-| startup | 3.28 us | slow, 0 C, 1.1 V, 5 mA | ≤ 5 us | met |
+| function_typical | 5.1 mV | typical, 1.2 V | ≤ 24 mV | met |
+| accuracy | 12.1 mV | fs_cold, 1.8 V | ≤ 24 mV | met; 3.7 to 11.6 mV at the 9 other points |
+| accuracy_mismatch (30 samples) | 5.8 mV | slow, 0 C, 1.1 V, 5 mA | ≤ 24 mV | met |
+| load_regulation | 0.73 mV/mA | fs_cold, 1.8 V | ≤ 2 mV/mA | met |
+| load_step_settling (to 5 mV) | 0.76 us | fs_cold, 1.1 V | ≤ 2 us | met |
+| ripple at 5 mA | 3.88 mV | typical, 1.8 V | ≤ 5 mV | met; 3.0 to 3.7 mV at the other corners at 1.8 V, 0.7 to 1.6 mV at 1.1 V |
+| pm_light (held pump) | 49.6° | sf_hot, 1.8 V | ≥ 45° | met |
+| pm_heavy (held pump) | 83.5° | sf_hot, 1.8 V | ≥ 45° | met |
+| startup | 3.21 us | slow, 0 C, 1.1 V, 5 mA | ≤ 5 us | met |
 | quiescent_current | 143 uA | typical, 1.2 V | ≤ 300 uA | met |
-| gate_drive_limit (with the 15 mA pulse) | 0.918 V | slow, 1.1 V | ≤ 1.8 V | met |
+| gate_drive_limit (with the 15 mA pulse) | 0.923 V | slow, 1.1 V | ≤ 1.8 V | met |
 | ota_startup | 0.29 us | slow, 1.1 V | ≤ 2 us | met |
 | reference_startup | 1.11 us | slow, 1.1 V | ≤ 2 us | met |
-| core_accuracy (ldo_core.toml) | 11.1 mV | fast, 1.8 V, 0.5 mA | ≤ 24 mV | met by the item that simulates the extracted core; the extracted item is a tool row (pending) |
-| low_vin_stretch (VIN 1.0 V, 2 mA) | 1.49 mV | slow, 0 C | ≤ 24 mV | met (stretch) |
-| ripple_stretch | 4.39 mV | sf_hot, 1.8 V | ≤ 2 mV | missed (stretch, gates nothing) |
+| core_accuracy (ldo_core.toml, extracted item) | 11.6 mV | fast, 1.8 V, 0.5 mA | ≤ 24 mV | met |
+| low_vin_stretch (VIN 1.0 V, 2 mA) | 1.96 mV | slow, 0 C | ≤ 24 mV | met (stretch) |
+| ripple_stretch | 3.88 mV | typical, 1.8 V | ≤ 2 mV | missed (stretch, gates nothing) |
+| reference_stability | none | | ≥ 45° | open: the bench is not built |
 | model_load_regulation | none | | ≤ 25 % | open: the model is not built |
 
 Rows of the project's own configuration, on the same run:
 
 | row | worst figure | where | limit | status |
 |---|---|---|---|---|
-| pump_pwell_forward | 0.246 V | sf_hot, 1.8 V | ≤ 0.35 V | met |
-| pump_oxide | 1.687 V | fs_cold, 1.8 V | ≤ 1.8 V | met |
+| pump_pwell_forward | 0.227 V | sf_hot, 1.8 V | ≤ 0.35 V | met |
+| pump_oxide | 1.717 V | fs_cold, 1.8 V | ≤ 1.8 V | met |
 | phase_recovery (from an illegal state) | 5 clocks | all corners | ≤ 8 | met |
 | phase_gap | 2.36 ns | fast, 1.1 V | ≥ 2 ns | met |
 | phase_hold | 0 edges | all | 0 | met |
 | pm_held_slices | 4 | typical, 1.1 V | 4 | met |
-| held_alpha | 0.752 | fast, 1.1 V | ≥ 0.45 | met |
-| held_offset_drift | 2.44 mV | fast, 1.8 V | ≤ 5 mV | met |
+| held_alpha | 0.793 | fast, 1.1 V | ≥ 0.45 | met |
+| held_offset_drift | 1.34 mV | fast, 1.1 V | ≤ 5 mV | met |
 | ota_loaded_gain | 48.4 dB | slow | ≥ 46 dB | met |
 | ota_loaded_gain_hot_low_vin | 47.5 dB | fs, 70 C, res and cap high, 1.1 V | ≥ 46 dB | met; 49.3 dB at ff, 70 C, 1.1 V |
-| accuracy_hot_low_vin | 8.2 mV | fs, 70 C, res and cap high, 1.1 V, 0.5 mA | ≤ 24 mV | met |
-| accuracy_mismatch_high_vin (30 samples) | 13.5 mV | fast, 70 C, 1.8 V, 0.5 mA | ≤ 24 mV | met; 8.6 to 13.5 mV over the samples |
-| short_gate_drive (VOUT held near 0 V) | 1.551 V | slow, 1.8 V | ≤ 1.8 V | met |
-| enable_overshoot | 19.5 mV | fast, 1.8 V | ≤ 24 mV | met; 7.5 to 9.6 mV elsewhere |
+| accuracy_hot_low_vin | 9.7 mV | fs, 70 C, res and cap high, 1.1 V, 0.5 mA | ≤ 24 mV | met |
+| accuracy_mismatch_high_vin (30 samples) | 14.1 mV | fast, 70 C, 1.8 V, 0.5 mA | ≤ 24 mV | met; 9.6 to 14.1 mV over the samples |
+| short_gate_drive (VOUT held near 0 V) | 1.578 V | slow, 1.8 V | ≤ 1.8 V | met |
+| enable_overshoot | 16.7 mV | fast, 1.8 V | ≤ 24 mV | met; 9.8 to 12.1 mV elsewhere |
 
 The schematic met every gating row before the core was drawn (clean-clone CI run on commit
-47e83ad). The drawn core met them again after these changes (doc/failures.md): a 128 fF
-bootstrap capacitor, the reference's divider at the drawn pump's loss (ratio 0.157), the OTA at
-1.5 times its bias; each slice's buckets in one column of the array, so every slice has the
-same routes; B stacked over C on their shared plate, which cut the chain's capacitance to fixed
-nets from 147 to 107 fF a slice; 11.8 pF from VE to VOUT in the core, which takes each entering
-slice's charge from VOUT's 200 pF; a ready signal from the reference that enables the OTA and
-releases the pass gate; and OTA disable devices that no longer leak the bias into a second,
-starved state. The two planted faults of ldo.toml and the layout fault of ldo_core.toml were
-caught.
+47e83ad), and the drawn core met them after the changes listed in doc/failures.md. The latest
+are every bucket and bypass unit in cap_mim_m3_1, side by side with each slice's four units in
+one column, B's bottom plate over a shield tied to CT, the VG switch bootstrapped from CT, and
+the reference's divider at the smaller loss (ratio 0.129). Against the stacked core before them
+(clean-clone CI run on commit 727cbe5), the worst ripple fell from 4.39 to 3.88 mV and the
+enable overshoot from 19.5 to 16.7 mV, and the worst accuracy rose from 10.8 to 12.1 mV. The
+offset at the bottom of VE is 28 mV lower, but at A = 0.075 it still does not reach the law at
+heavy load; doc/design.md records that conflict and what the pump buys at the low end.
 
 ## Sign-off
 

@@ -1,11 +1,12 @@
 # cueshift-ldo design notes
 
 cueshift-ldo regulates 0.8 V for a SKY130 digital core rail at 0.5 to 5 mA from VIN 1.1 to 1.8 V,
-0 to 70 C. The error amplifier (`ota`) drives VE. The offset pump (subcircuits `pump_slice` and `pump_bsw` in `ldo_core`) carries VE to the
+0 to 70 C. The error amplifier (`ota`, a self-biased recycling current-mirror OTA) drives VE. The offset pump (subcircuits `pump_slice` and `pump_bsw` in `ldo_core`) carries VE to the
 pass gate VG through series buckets that hold −VR and +VAIN, so VG = VE + VAIN − VR less the
-pump's loss. With VR = 1.8·A and VAIN = (A + k)·VIN, where k is the pump's loss (0.082 on the
-drawn core), the delivered offset is V_OS = A·(VIN − 1.8 V) with VE at the top of its range
-(see the pump's loss below). The offset
+pump's loss. VR = 1.8·A and VAIN = (A + k)·VIN, where k·VIN stands for the pump's loss at the
+top of VE's range (k = 0.054 on the drawn core), so the delivered offset approaches
+V_OS = A·(VIN − 1.8 V) where the light-load rows bind; how far it departs from that law
+elsewhere is in the pump's loss and the offset at the low end below. The offset
 reference (`offset_ref`) makes VR from an nfet_01v8 threshold and VAIN from a poly divider. The phase generator (`phase_gen`)
 turns the 40 MHz clock into eight sample/transfer phase pairs. The pass device (XMP in `ldo_core`) is a
 pfet_01v8_lvt at L = 0.35 um. The technique follows "A Smart-Offset Analog LDO with 0.3V Minimum
@@ -37,66 +38,111 @@ has both.
 ## Offset pump
 
 Each of the eight slices has two 3 pF cap_mim_m3_1 buckets. While sampling (PH1), C holds VR
-and B holds VAIN, both against a shared bottom node M at VSS. In transfer (PH2) two bootstrapped
-switches connect C's top to VE and B's top to VG, so the chain VE, C, M, B, VG gives
-VG = VE − VR + VAIN.
+and B holds VAIN, both against a shared node M at VSS. In transfer (PH2) two bootstrapped
+switches connect C's outer plate CT to VE and B's outer plate BT to VG, so the chain VE, C, M,
+B, VG gives VG = VE − VR + VAIN.
 
-We share the bottom node M between the two buckets. The plan had a third transfer switch
-between the two bottom plates; with one node the path needs one switch fewer per slice and M
-never needs a p-well of its own. M is grounded by its own sample switch.
+We share the node M between the two buckets. The plan had a third transfer switch between the
+two inner plates; with one node the path needs one switch fewer per slice and M never needs a
+p-well of its own. M is grounded by its own sample switch.
 
-The transfer switches are nfet_01v8 in deep n-well. Each switch's p-well and its bootstrap
-reference sit on the bucket side, which is the lower node while the slice samples (VR, VAIN),
-so no junction forward-biases when VE or VG is high. The bootstrap capacitor (128 fF MIM, four times the 30 fF that its nodes carry as drawn) is
-charged to VIN while the slice samples and is placed between the bucket node and the gate in
-transfer, so the gate rides about 0.85·VIN above the channel and every oxide stays within VIN.
+The transfer switches are nfet_01v8 in deep n-well. Each switch's p-well sits on its bucket
+side (CT or BT), which is the lower node while the slice samples (VR, VAIN), so no junction
+forward-biases when VE or VG is high. The bootstrap capacitor (128 fF MIM, four times the
+30 fF that its nodes carry as drawn) is charged to VIN while the slice samples. In transfer it
+is placed between the slice's CT and the gate, for both switches, so the gates ride about
+0.85·VIN above CT and every oxide stays within VIN. VE drives CT, so the charge that lifts the
+bootstrap nodes at each entry comes from VE; the VG switch's bootstrap first sat on BT and took
+that charge out of B (below).
 
 Four slices are in transfer at any time, one leaves and one enters every 25 ns. Each entering
 slice recharges its parasitics from VE, which loads the OTA as a switched conductance g_sc
-(4.9 to 6.3 uS, pump bench on commit 47e83ad, schematic).
+(8.7 to 9.2 uS on the drawn core, pump bench, every corner at VIN 1.1 and 1.8 V, commit 56f64dd).
 
 ### The pump's loss
 
-Some of an entering slice's parasitics are charged from VG: M's node (half of it), B's top node
-and the bootstrap nodes of the VG switch. VG carries only capacitance, so in steady state the
-charge comes out of B, and the pump delivers less offset than VAIN − VR by about
+VG carries only capacitance, so in steady state every charge that an entering slice lends to a
+fixed net from M, from BT or from the VG switch's bootstrap comes out of B, and the pump
+delivers less offset than VAIN − VR. Charge lent to CT comes from VE and costs only g_sc. With
+C = B, Cp_M and Cp_BT the parasitics of M and BT to fixed nets and Q_boot the bootstrap's draw,
 
-    δ ≈ [C_M·(VE − VR) + 2·(C_BT·(VG − VAIN) + Q_boot)] / C_B
+    δ ≈ [Cp_M·(VE − VR) + 2·(Cp_BT·(VG − VAIN) + Q_boot)] / C_B
 
-which grows with VE. On the pump bench of commit 696b72d at fast (schematic; ideal VR and VAIN
-through 2 kohm, a 5 pF stand-in for the gate) it was 71 mV at VIN 1.8 V with VE at 1.7 V, and
-13 mV the other way with VE at 0.2 V. Two changes act on it:
+which grows with VE and is about zero at VE's bottom. Capacitance from M or BT to CT is harmless,
+because it sits across the chain: M to CT is in parallel with C, and BT to CT holds VAIN − VR in
+both phases.
 
-- B's bottom plate lies over a metal shield tied to CT. The plate's 30 fF then sits across C,
-  whose voltage is VR in both phases, so it no longer takes charge at every entry (17 mV of
-  the 71, the same bench with the shield in a working copy). The drawn core must keep that shield under every B bucket.
-- The remaining loss with VE at the top of its range is 0.031·VIN within 5 mV at every corner,
-  and about zero at the bottom (pump bench on commit 47e83ad, schematic, VG loaded by the pass
-  device: V_OS at VE = VIN − 0.1 V is −4 to +3 mV at VIN 1.8 V, −54 to −50 mV at 1.1 V, where the
-  law gives 0 and −52.5 mV). The reference's divider ratio
-  is A + 0.031, so the delivered offset follows V_OS = A·(VIN − 1.8 V) where the light-load
-  bound binds (VE high), and lies up to 0.031·VIN above it with VE low, where the heavy-load
-  bound has 0.19 V to spare.
-- The drawn core loses more. Its extraction puts 22 to 30 fF from M and from BT to VSS and up to
-  25 fF from a BT to a neighbouring slice's CT (the middle channel's metal3 tracks), against
-  the 5 fF estimates, and the pump bench on the extracted core delivered 69 mV less than the law
-  at fast, VIN 1.8 V, VE 1.7 V with the divider at 0.106 (`signoff sim signoff/ldo.toml pump
-  --corner fast --at vdd=1.8`, commit b7e3444, extracted). The divider's ratio is now
-  A + 0.069 = 0.144, which brings that figure to −3 mV (same run on commit 5797d3b). With VE
-  low the offset then lies up to 0.069·VIN above the law, 76 mV at VIN 1.1 V, against the
-  heavy-load bound's 0.19 V. The routes that carry the loss are long because the buckets of a
-  slice sit at opposite corners of the common-centroid array.
-- With the 128 fF bootstrap the same bench delivers −15 mV at fast, VIN 1.8 V, VE 1.7 V, and
-  VE then had to sit at its top at 0.5 mA (doc/failures.md, the extracted core at VIN 1.8 V).
-  The divider's ratio is now A + 0.082 = 0.157 (XRTOP 384.3 um, XRBOT 73.4 um), which lifts
-  VAIN by 23 mV at VIN 1.8 V. With VE low the offset lies up to 0.082·VIN above the law, and the
-  heavy-load bound at slow, VIN 1.1 V keeps 0.13 V by the window rule.
-- With each slice's buckets in one column and B stacked over C (doc/failures.md), the chain
-  carries 107 fF to fixed nets instead of 165 to 195 fF, and the pump loses 0.052·VIN to
-  0.067·VIN at VE = VIN − 0.1 V (pump bench, whole run on commit d10e47f). The divider keeps
-  0.157: the offset at VE's top lies 27 to 43 mV above the law at VIN 1.8 V, which keeps VE
-  lower at light load, and at VE's bottom, where the heavy-load bound binds, the offset is
-  where it was (22 to 26 mV at VIN 1.1 V).
+The drawn core is laid out for the least loss:
+
+- Every top plate (metal4) is on M, so M faces no fixed net; C's bottom plate is CT, which VE
+  drives; B's bottom plate is BT, over a metal2 shield tied to CT. Extraction gives 18.1 fF from
+  M and 27.0 fF from BT to fixed nets in every slice, and 87.7 fF from CT (commit 56f64dd).
+- The VG switch's bootstrap reference is CT, not BT. On the previous core (commit a67b418) its
+  island lost 31 mV of offset at fast, VIN 1.8 V, VE 1.7 V, more than M (12 mV) or BT (28 mV),
+  and moving it to CT gave back 61 mV there (doc/failures.md).
+
+The loss is now 0.033 to 0.036 times VE − VR at every corner: 30 to 33 mV at VIN 1.1 V with VE
+at 1.0 V, 51 to 56 mV at VIN 1.8 V with VE at 1.7 V, and about zero with VE at 0.2 V (pump bench
+with ideal VR and VAIN through 2 kohm, a working copy of commit 56f64dd before its divider and
+bench changes, extracted). It is half that of
+the stacked core, whose buckets were partly cap_mim_m3_2.
+
+The reference's divider adds k·VIN to VAIN, k = 0.054 (ratio 0.129, XRTOP 397.1 um, XRBOT
+60.6 um in offset_ref, the one place where it is set). k is chosen so that the offset at the
+top of VE, where the light-load rows bind, is where the stacked core had it: the pump bench,
+fed by the reference itself, delivers +35 to +48 mV at VIN 1.8 V with VE at 1.7 V, and −18 to
+−36 mV at VIN 1.1 V with VE at 1.0 V (law 0 and −52.5 mV; commit 56f64dd, every corner). At VE's
+bottom the offset is then 28 mV lower than on the stacked core (−0.2 mV at slow, VIN 1.1 V,
+VE 0.2 V, against +26 mV on commit a67b418).
+
+### The offset at the low end
+
+At heavy load and low VIN, VE sits near its floor (0.16 V at slow, 0 C, VIN 0.94 V, 5 mA and
+0.36 V at VIN 1.1 V; copy of the steady deck with VE saved, commit a67b418, extracted core), so
+what the pump delivers there sets the lowest input. With the loss at about 0.035·(VE − VR) and
+the divider's k·VIN added to VAIN, the delivered offset is
+
+    V_OS ≈ A·(VIN − 1.8 V) + k·VIN − 0.035·(VE − VR)
+
+and the law holds at one VE only. Three points bound k at A = 0.075 (by hand, from the loss
+slope above and the Vsg of the window table, schematic):
+
+| point | needs | bound on k |
+|---|---|---|
+| slow, 0 C, VIN 1.1 V, 5 mA, VE 0.36 V | V_OS at most the law's −52.5 mV | k ≤ 0.007 |
+| fast, 70 C, VIN 1.8 V, 0.5 mA, VE at most VIN − 0.1 V | VG of 1.675 V (Vsg 0.125 V): V_OS ≥ −25 mV | k ≥ 0.017, no margin |
+| fs, 70 C, VIN 1.1 V, 0.5 mA (row accuracy_hot_low_vin), VE at most VIN − 0.1 V | VG of 0.971 V (Vsg 0.129 V): V_OS ≥ −29 mV | k ≥ 0.049 |
+
+Both cannot hold. The conflict does not come from the loss alone: at VIN 1.1 V the law's
+−52.5 mV is already beyond what fs at 70 C allows at light load (the window rule's −24 mV
+margin there, doc/crossings.md), and the loss adds 0.035 × 0.64 V = 22 mV between VE's heavy-load
+and light-load values. We keep k = 0.054, which holds the light-load rows where they were, and
+record the conflict: a later step must choose A with fs at 70 C in the window and the loss
+written as a slope in VE, or give the light-load end more room (the OTA's top, or the pass
+device's turn-down), before the offset can follow the law at VE's bottom.
+
+What the pump buys at the low end, at slow, 0 C, 5 mA (extracted core; baseline: the same OTA and
+pass device without the pump, benches/baseline.sp):
+
+| VIN | baseline, error | regulator, error | regulator, ripple | regulator, VG − VE | law |
+|---|---|---|---|---|---|
+| 0.97 V | 4.2 mV | 2.1 mV | 0.4 mV | −18.0 mV | −62.3 mV |
+| 0.94 V | 15.0 mV | 13.6 mV | 5.7 mV | −19.0 mV | −64.5 mV |
+| 0.91 V | 41.2 mV | 66.5 mV | 35.7 mV | −18.9 mV | −66.8 mV |
+| 0.88 V | 86.4 mV | 216.1 mV | 129.2 mV | −21.0 mV | −69.0 mV |
+
+The regulator's figures are from a copy of the steady deck that also averages VE and VG and
+prints VOUT's peak to peak over the same window, and the baseline's from benches/baseline.sp,
+both through `signoff sim` on commit 56f64dd (slow corner, `--at vdd=V --at iload=5m`). At
+review, on commit a67b418, the regulator gave 3.6, 19.6, 81.2 and 232.8 mV at the same points.
+By linear interpolation between the points both hold 24 mV to about VIN 0.93 V (0.930 V
+without the pump, 0.934 V with it), so the pump still buys nothing at the low end. The offset
+at VE's bottom is the reference's VAIN − VR (−19.5 mV at VIN 0.94 V), since the loss there is
+about zero, and the divider's k·VIN takes the rest of the law's −64.5 mV away. Below 0.94 V
+the pump's own ripple grows (36 mV at 0.91 V). We take this to be the bootstrapped switches,
+whose gates ride about 0.85·VIN above CT, failing to settle a slice within its transfer phase at
+slow, 0 C; no run has isolated it. The specification's range ends at VIN 1.1 V, where the
+regulator holds 3.7 mV at slow.
 
 ### Held pump
 
@@ -136,7 +182,7 @@ pass device's Vsg at 0.5 and 5 mA, VR, VAIN and the window for V_OS:
     VIN − 0.1 V − V_OS,bottom ≤ 1.8 V                           (oxide, VE on its low clamp)
 
 with V_OS,top = A·(VIN − 1.8 V) and V_OS,bottom = V_OS,top + k·VIN (the pump's loss above;
-scripts/window.py now holds the drawn core's k = 0.082, and the table below was made with 0.031).
+scripts/window.py now holds the drawn core's k = 0.054, and the table below was made with 0.031).
 ΔV_top is the OTA's top headroom (its output stage is linear to VIN − 0.1 V), and VE_min its
 linear floor above the 0.1 V clamp. A is the largest slope, in steps of 0.005, for which every
 margin that depends on A (the rows at VIN 1.1 V) is at least 25 mV, the 4σ spread of V_OS from
@@ -170,7 +216,7 @@ The plan's A of 0.17 to 0.2 came from e-test thresholds. In this kit the lvt dev
 enough that a plain LDO holds 1.1 V at slow, and the offset's gain shows at lower VIN or with a
 smaller pass device. W and A were then sized together (doc/window-sizing.md): a 320 um device
 at A = 0.23 lost turn-down at fs_cold, so 1040 um and A = 0.075 stay. A has not been re-derived
-with the drawn core's larger loss.
+with the drawn core's loss; the offset at the low end below shows why it must be.
 
 The oxide bound holds with room: at VIN 1.8 V the largest Vsg with VE on its clamp is
 1.8 − 0.1 − V_OS,bottom, and V_OS,bottom is about +0.05 V there.
@@ -180,62 +226,57 @@ The oxide bound holds with room: at VIN 1.8 V the largest Vsg with VE on its cla
 `make layout` runs layout/ldo_core.tcl in Magic with the kit's generators and writes
 build/layout/ldo_core.gds; `make layout-png` redraws doc/ldo_core.png.
 
-- Buckets: each of the 16 sites holds a stack: a 27.2 um cap_mim_m3_1 unit of C (metal3
-  to metal4, bottom plate CT) with a 25.5 by 29.02 um cap_mim_m3_2 unit of B (metal4 to
-  metal5, top plate BT) over it, the two sharing M, the metal4 plate between them. C's top
-  contacts lie in a strip on its west edge, clear of B's capm2 (Magic's cap2m.8), and B is
-  turned 180 degrees so that its own metal4 contacts lie over that strip. M and BT then face no
-  fixed net, and CT's plate faces the substrate alone. Slice k's two stacks fill rows 0 and 1
-  of column k, so its C and B share a centroid and every slice has the same routes; a ring of
-  20 dummy stacks, every plate on VSS, surrounds the 2 by 8 array.
-- Plates reach three metal2 tracks (CT, M, BT) in the channel right of each column: CT from C's
-  metal3 plate, BT from B's metal5 plate through via4, M across the gap between the slice's
-  two rows, where its two B plates are joined on metal4.
-- VE to VOUT bypass: four more stacks under the pass device, C's metal3 and B's metal5 plates
-  on VOUT, M on VE, fed by a metal4 riser from VE's bus down the left edge (11.8 pF).
+- Buckets: 32 cap_mim_m3_1 units of 27.2 um, slice k's four in column k: C in rows 0 and 3, B
+  in rows 1 and 2, so its C and B share a centroid and every slice has the same routes. Every
+  top plate (metal4) is on M, joined down the column on metal4; C's bottom plates are CT, B's are
+  BT, joined across their gap on metal3 over a metal2 shield tied to CT. A ring of 28 dummy
+  units, both plates on VSS, surrounds the 4 by 8 array.
+- Plates reach three metal2 tracks (CT, M, BT) in the channel right of each column, each from
+  its lowest lead up to the slice: CT from rows 0 and 3 and the shield, M from the gap under
+  row 0, BT from row 1.
+- VE to VOUT bypass: eight more units in a row under the pass device, bottom plates on VOUT (the
+  drain strap runs on over them), top plates on VE through a metal4 bus fed by a riser from VE's
+  bus down the left edge (11.8 pF).
 - Slices: one cell, placed above its column eight times: a row of sample switches and the
   inverter, and a row for each bootstrapped switch with XMS in its own deep n-well pocket (the
-  kit's ring, tapped to VIN; p-well tapped to S) and the bootstrap MIM over the row. A metal3
+  kit's ring, tapped to VIN; p-well tapped to CT or BT) and the bootstrap MIM over the row. A metal3
   spine joins the rows; VSS, VG, VIN, VE, VSS and VR, VAIN run as metal4 buses across the top.
 - Pass device: one row of 208 fingers, sources to a VIN strap, drains to a VOUT strap, gates to a
   metal2 strap, n-well ring on VIN; XMOFF beside it.
-- ldo_core.area_um2 = 1.4232e5 (`signoff run signoff/ldo_core.toml --only drc,lvs,pex` on commit
-  d10e47f; 1.7319e5 with the buckets side by side, clean-clone CI run on commit b029618). The
-  column pitch (61 um, from the slice's width in make layout's log) is set by the slice, not by
-  the 31 um stacks.
+- ldo_core.area_um2 = 1.7471e5 (`signoff run signoff/ldo_core.toml --only drc,lvs,pex` on commit
+  56f64dd; 1.4232e5 with B stacked over C in cap_mim_m3_2, commit d10e47f). The column pitch
+  (61 um, from the slice's width in make layout's log) is set by the slice, not by the 29 um units.
 
 A size change: edit the constants at the top of the script and the same size in
 ip/ldo_core.spice (LVS compares them within 1%), then `make layout` and
 `signoff run signoff/ldo_core.toml --only drc,lvs,pex`. Row widths, the spine, the column pitch and
 the switch-row spacing follow the sizes. PASS_NF stays even (source stripes at both ends); XMP's
-ad, as, pd, ps in the schematic are for 208 stripes of 0.29 um and change with it. UNIT, B_W
-and B_L are at most 30 um. B_W, B_L and B_DX do not follow UNIT by themselves: B's capm2 must keep
-0.08 um from C's top contacts (Magic's cap2m.8) and 1.34 um from C's metal4 strip on CT (cap2m.11),
-and B's area must stay C's within 1%.
+ad, as, pd, ps in the schematic are for 208 stripes of 0.29 um and change with it. UNIT is at
+most 30 um; the joins on M keep 1.3 um from the unit's metal4 strip on its bottom plate.
 
 Extraction (Magic, parasitics "c"): the deep n-well pockets become linear capacitance only,
 120 aF/um2 from deep n-well to substrate and from p-well to deep n-well; no diode is extracted.
-Magic also puts about 74 fF between the plates of each C unit and 62 fF between those of each B
-unit (the plates' metal counted through the capm and capm2), on top of the MIM devices (pump
-bench's extracted netlist, stacked buckets).
+Magic also puts about 70 fF between the plates of each unit (the plates' metal counted through
+the capm), and 157 fF from BT to CT through the shield, on top of the MIM devices (extracted
+netlist of commit 56f64dd).
 
 ### Budgets on the drawn core
 
-The plan's budgets, restated where the pump changed. Figures are from the clean-clone CI run on
-commit 727cbe5 (extracted core), unless the row names another run; the chain's capacitance is
-read from the extracted netlist of the pump bench.
+The plan's budgets, restated where the pump changed. Figures are from the whole `signoff run` of
+both configurations on commit 56f64dd (extracted core), unless the row names another run; the
+chain's capacitance is read from the extracted netlist.
 
 | quantity | plan | now | note |
 |---|---|---|---|
-| chain capacitance to fixed nets, a slice | not budgeted | 107 fF (53 fF on CT, 22 on M, 32 on BT), the same in every slice | extracted netlist; 147 fF with the buckets side by side in one column, 165 to 195 fF in the point-symmetric array |
-| switched load g_sc | 3 uS | 6.8 to 7.5 uS (pump bench, every corner) | 4.6 to 5.0 uS on the schematic with wire-load estimates (commit 77824b7); about 10.5 uS in the point-symmetric array |
-| pump loss at the top of VE | none | the divider carries 0.082·VIN (ratio 0.157), the point-symmetric array's loss; the stacked array loses 0.052·VIN to 0.067·VIN, so the delivered offset at VE = VIN − 0.1 V lies 27 to 43 mV above the law at VIN 1.8 V and 24 to 33 mV above it at 1.1 V (pump bench) | the surplus keeps VE further from its top at light load; at VE's bottom the offset is as before (vos_lo_v 22 to 26 mV at 1.1 V) |
+| chain capacitance to fixed nets, a slice | not budgeted | 133 fF (87.7 fF on CT, 18.1 on M, 27.0 on BT), the same in every slice | extracted netlist of commit 56f64dd; 107 fF with B stacked over C in cap_mim_m3_2, 147 fF in the first column array, 165 to 195 fF in the point-symmetric array |
+| switched load g_sc | 3 uS | 8.7 to 9.2 uS (pump bench, every corner) | 6.8 to 7.5 uS on the stacked core; B's shield and the VG bootstrap now load CT, which VE drives |
+| pump loss at the top of VE | none | about 0.035·(VE − VR); the divider carries 0.054·VIN (ratio 0.129), so the delivered offset at VE = VIN − 0.1 V lies 35 to 48 mV above the law at VIN 1.8 V and 17 to 34 mV above it at 1.1 V (pump bench, fed by the reference) | at VE's bottom the offset is VAIN − VR, 28 mV below the stacked core's; the law is still not reached there (the offset at the low end) |
 | OTA bias | not budgeted | 1.5 times the first (XRB 50.7 um); gm 1.5 to 2.2 mS (ota_gain bench) | the switched load takes up to about 11 uA from VE at VIN 1.8 V |
-| VE to VOUT bypass | none | 11.8 pF of MIM in the core | ripple 4.66 to 4.27 mV at sf_hot, VIN 1.8 V, stacked buckets; pm_light 49.8 to 48.8° there with 9.8 pF, buckets side by side (copies of the decks, doc/failures.md) |
-| α, held pump at 0.5 mA | ≥ 0.45 | 0.752 to 0.820 | held_alpha |
-| held offset drift | not budgeted | 0.58 to 2.44 mV | held_offset_drift |
-| ripple at 5 mA | ≤ 3 mV | 0.6 to 1.3 mV at VIN 1.1 V, 2.5 to 4.4 mV at 1.8 V | ripple (5 mV) met; the plan's 3 mV budget is missed at VIN 1.8 V at four corners |
-| phase margin, held | ≥ 55° | 48.6° light, 83.1° heavy (sf_hot, 1.8 V) | below the plan's 55° budget, within the rows' 45°; 57.4° light before the OTA's bias rose |
+| VE to VOUT bypass | none | 11.8 pF of MIM (eight cap_mim_m3_1 units) in the core | ripple 4.66 to 4.27 mV at sf_hot, VIN 1.8 V on the stacked core; pm_light 49.8 to 48.8° there with 9.8 pF, buckets side by side (copies of the decks, doc/failures.md) |
+| α, held pump at 0.5 mA | ≥ 0.45 | 0.793 to 0.844 | held_alpha |
+| held offset drift | not budgeted | 0.51 to 1.34 mV | held_offset_drift |
+| ripple at 5 mA | ≤ 3 mV | 0.7 to 1.6 mV at VIN 1.1 V, 3.0 to 3.9 mV at 1.8 V | ripple (5 mV) met; the plan's 3 mV budget is missed at VIN 1.8 V at four corners |
+| phase margin, held | ≥ 55° | 49.6° light, 83.5° heavy (sf_hot, 1.8 V) | below the plan's 55° budget, within the rows' 45°; 57.4° light before the OTA's bias rose |
 | bootstrap capacitor | not budgeted | 128 fF against about 30 fF extracted on its nodes | 72 fF lost the gate drive at fs_cold, 1.1 V |
 | quiescent current | ≤ 300 uA | 143 uA (typical, 1.2 V) | 108 uA before the OTA's bias rose |
 
@@ -252,11 +293,12 @@ come with the trim of the offset slope, which is the first digital block.
 |---|---|---|---|
 | bucket bottom plates | third transfer switch between C and B | shared bottom node M | one switch fewer per slice, no extra p-well |
 | OTA C_c | ≈ 30 pF | 100 pF (34 MIM of 38 um) in series with 300 ohm, which 30 pF bypasses above 18 MHz | gm of 1.5 to 2.2 mS (ota_gain bench, slow to fast, at 1.5 times the first bias) cuts the switched-load error g_sc·(VE − VR)/gm; 100 pF keeps the enable ramp within the start-up row; the resistor's zero holds the held-loop margin at VIN 1.8 V, and the bypass keeps VE held against the pump's entry kicks |
-| OTA topology | folded cascode | recycling folded cascode with a mirror output stage | 1.45× the transconductance for the same current, output to VIN − 0.1 V |
+| OTA topology | self-biased folded cascode, NMOS input | self-biased recycling current-mirror OTA: NMOS pair split 3:1, PMOS diodes at the folding nodes, one lvt PMOS pull-up with a mirrored NMOS pull-down, no cascode in the signal path | at VIN 1.8 V the offset is zero, so at fast, 70 C, 0.5 mA VE sits at the pass gate's light-load voltage, 1.661 V in the loop, 0.14 V below VIN (a copy of the steady deck on commit a67b418, extracted core). A cascoded output stack has lost its gain there: the folded cascode's loaded gain was 24 to 71 V/V at VIN − 0.3 V, and a plain folded cascode reached gm 0.39 mS at 66 uA (doc/failures.md; single-bench runs on the schematic, not kept). The single-PMOS pull-up stays linear to VIN − 0.1 V, and the recycling pair gives 1.45 times the transconductance for the same current |
 | OTA high clamp | VIN − 0.1 V | none | a clamp that holds the overload leaks enough at VIN − 0.1 V to cost the gain there; the pump carries VE to VG below VIN |
-| A | 0.17 to 0.2 | 0.075 (VR 0.135 V), divider ratio 0.157 | window rule above; the divider carries the drawn pump's loss of 0.082·VIN |
+| A | 0.17 to 0.2 | 0.075 (VR 0.135 V), divider ratio 0.129 | window rule above; the divider carries the drawn pump's loss at the top of VE, 0.054·VIN |
 | pass W | ≈ 1200 um | 1040 um in 208 fingers | the light-load turn-down at fast binds (window above), and a smaller device lifts Vsg there |
-| bucket B | MIM over substrate | cap_mim_m3_2 stacked over C's cap_mim_m3_1, the two sharing M | M and BT face no fixed net, and CT needs no shield; an earlier metal2 shield under B, tied to CT, itself loaded CT |
+| bucket plates | MIM over substrate | every top plate on M; C's bottom plate on CT, B's on BT over a metal2 shield tied to CT | M faces no fixed net and BT's plate faces CT, so their charge stays in the chain; the chain loses half what the stacked core did |
+| bootstrap reference | bucket side of each switch | CT for both switches | the VG switch's bootstrap took its charge out of B: moving it to CT gave back 61 mV of offset at fast, VIN 1.8 V, VE 1.7 V (commit a67b418, extracted core) |
 | VE to VOUT | C_c only | 11.8 pF of MIM from VE to VOUT in the drawn core, besides C_c | each entering slice's charge comes from VOUT's 200 pF rather than through the nulling resistor |
 | reference outputs, start-up | VR, VAIN | VR, VAIN and RDY, which enables the OTA and releases the pass gate | the OTA brought VOUT up before VAIN − VR had settled, and VOUT overshot |
 | reference outputs | not given | 1.8 kohm from each buffer to its decoupling array | the buckets return up to 10 uA; 5 kohm moved VR 30 mV |

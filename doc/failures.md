@@ -475,3 +475,45 @@ and phase generator.
   27.2 mV (row 24 mV); at 0.12 pF 19.5 mV there, and VOUT at slow, VIN 1.1 V was 802 mV at
   3.2 us; at 0.16 pF 798 mV. RDY now comes 0.20 us after EN at fast, VIN 1.8 V and 0.63 us at
   slow, VIN 1.1 V (ref_startup deck, reference alone). The row figures are in the README (CI run on 727cbe5).
+
+## The buckets in cap_mim_m3_1, and the offset at the low end
+
+- **B in a device the specification does not name.** Symptom: on commit a67b418 each B unit and
+  half of the VE to VOUT bypass were cap_mim_m3_2 (metal4 to metal5), stacked over C's
+  cap_mim_m3_1 units, and metal5 covered the whole array, where a chip's power grid usually runs
+  over a macro. Cause: the stack was chosen because it kept M and BT off fixed nets. Fix: every
+  bucket and bypass unit is cap_mim_m3_1, side by side, with slice k's four units in column k
+  (C, B, B, C). The plates are turned for the least loss: every top plate on M, C's bottom plate
+  on CT, B's bottom plate on BT over a metal2 shield tied to CT. Before and after (extracted
+  netlists of commits a67b418 and 56f64dd; pump bench with ideal VR and VAIN through 2 kohm and
+  the divider at 0.157, fast, VIN 1.8 V, VE 1.7 V):
+
+  | | stacked (a67b418) | side by side (56f64dd) |
+  |---|---|---|
+  | chain to fixed nets, a slice | 107 fF: CT 53, M 22, BT 32 | 133 fF: CT 87.7, M 18.1, BT 27.0 |
+  | loss at VE 1.7 V | 120.6 mV | 56 mV (with the VG bootstrap on CT, next entry) |
+  | delivered offset, same bench | +27.0 mV | +91.5 mV |
+  | g_sc | 6.8 to 7.5 uS | 8.7 to 9.2 uS |
+  | entry kick on VG | 19 mV | 12.6 to 14.3 mV |
+
+  The shield puts B's plate capacitance on CT, which VE drives, so the switched load rose and
+  the loss did not. The divider then followed the smaller loss (ratio 0.129, the entry below).
+  Ripple at 5 mA, VIN 1.8 V: 4.39 mV at sf_hot before (clean-clone CI run on commit 727cbe5)
+  and 3.74 mV after; 3.56 mV at fast before (copy of the regulation deck on the stacked core,
+  entry above) and 3.61 mV after (whole `signoff run signoff/ldo.toml` on commit 56f64dd).
+- **The offset buys nothing at the low end.** Symptom: at slow, 0 C, 5 mA the regulator with
+  the pump held 24 mV down to about the same VIN as the same OTA and pass device without it
+  (0.94 V: 19.6 mV against 15.0 mV; review run on commit a67b418, extracted core). Cause, from a
+  copy of the steady deck with VE saved and copies of the pump bench with VE held at the value
+  found (commit a67b418, extracted core): at heavy load VE sits at 0.162 V (VIN 0.94 V) and
+  0.362 V (VIN 1.1 V), where the pump delivered −0.8 and +15.3 mV against the law's −64.5 and
+  −52.5 mV. The divider's k·VIN (0.082·VIN, 77 and 90 mV) made up for a loss that exists only
+  at VE's top: the loss was 13 and 22 mV there, against 121 mV at fast, VIN 1.8 V, VE 1.7 V. The
+  charge was lost, at that top point, by the VG switch's bootstrap nodes (31 mV given back when
+  their capacitance to fixed nets was removed in a copy of the extracted netlist), BT (28 mV), M
+  (12 mV) and the junctions on those nodes (4 mV); moving the VG switch's bootstrap reference
+  from BT to CT gave back 61 mV, with the worst gate-to-BT voltage 1.69 V (fs_cold, 1.8 V).
+  Fix: the plates above, the VG switch bootstrapped from CT, and k = 0.054 (divider ratio
+  0.129), which keeps the offset at VE's top where the light-load rows had it and lowers it by
+  28 mV at VE's bottom. The law at heavy load is still not reached at A = 0.075: doc/design.md,
+  the offset at the low end.
