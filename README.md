@@ -25,7 +25,7 @@ restores gate drive at low VIN. Every block is hand-written SPICE on sky130A tra
 Every figure below is from the extracted core (ldo_core drawn by layout/ldo_core.tcl, extracted
 by Magic with capacitance only; the OTA, the reference and the phase generator are schematics):
 the worst value over the locked corners and the VIN values each row names. The figures are from
-the clean-clone `.ci/run` on commit CI_COMMIT (empty HOME, CI_MINUTES minutes). It ended SIGNOFF
+the clean-clone `.ci/run` on commit 50f0c6f (empty HOME, 70 minutes, after `make sim` on the same clone). It ended SIGNOFF
 OPEN on signoff/ldo.toml, whose only open items are model_load_regulation (the model is not
 built) and reference_stability (its bench is not built), and SIGNOFF PASS on
 signoff/ldo_core.toml. In that run the drawn core is clean in DRC (the kit's KLayout deck and

@@ -95,3 +95,14 @@ accuracy_hot_low_vin) took 55 minutes (3273 s): make test 2 s, the spec check of
 core_accuracy 348 s and the layout fault 5 s. The stacked array has fewer shapes than the
 side-by-side one, and DRC of the core fell from 30 to 8 s. The run minutes by bench were not
 measured for this run. CI is 25 minutes over the aim and 65 minutes inside the limit.
+
+The clean-clone `.ci/run` on commit 50f0c6f (empty HOME, 8 cores, every bucket in cap_mim_m3_1
+side by side, after `make sim` on the same clone, which took 7.7 minutes) took 70 minutes of
+wall time and 517 CPU-minutes (user and system time of the whole run): the spec check of
+ldo.toml 3627 s and its faults 41 s, then ldo_core.toml with DRC 43 s, LVS and extraction 19 s,
+core_accuracy 494 s and the layout fault 7 s. Its figures equal those of the whole `signoff run`
+of both configurations on commit 56f64dd in a working tree, to the last digit. This is over the
+240 CPU-minutes that a 2-core build machine allows within CI's 120 minutes, so such a machine
+would not finish the run; the steady bench's mismatch populations, regulation and pm are where
+the time goes (the table above), and cutting them without dropping a row, corner or sample is
+not done yet.
