@@ -64,7 +64,8 @@ XSWE VIN VSS PH2 ONB CT VE CT pump_bsw
 * floats above a lagging VG after the bench's fast VE step, which forward-biases this switch's
 * p-well: 0.20 V at L 0.7 against 0.36 V at L 1 (0.24 and 0.37 V at sf_hot). With the stacked
 * buckets (107 fF) and L 0.7: 19 mV and 0.24 V (0.25 V at sf_hot). Side by side in cap_mim_m3_1
-* with this switch bootstrapped from CT: 12.6 to 14.3 mV and 0.23 V at worst (sf_hot, 1.8 V).
+* with this switch bootstrapped from CT: 11.9 to 14.3 mV at VIN 1.8 V and 0.23 V at worst (sf_hot,
+* 1.8 V; pump bench fed by the reference, whole run on commit 56f64dd).
 XSWG VIN VSS PH2 ONB BT VG CT pump_bsw ltg=0.7 $ XMTG at L 0.7 delays the gate
 
 .ends pump_slice

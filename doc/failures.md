@@ -494,7 +494,7 @@ and phase generator.
   | loss at VE 1.7 V | 120.6 mV | 56 mV (with the VG bootstrap on CT, next entry) |
   | delivered offset, same bench | +27.0 mV | +91.5 mV |
   | g_sc | 6.8 to 7.5 uS | 8.7 to 9.2 uS |
-  | entry kick on VG | 19 mV | 12.6 to 14.3 mV |
+  | entry kick on VG, VIN 1.8 V | 19 mV (fast) | 11.5 to 13.6 mV (every corner) |
 
   The shield puts B's plate capacitance on CT, which VE drives, so the switched load rose and
   the loss did not. The divider then followed the smaller loss (ratio 0.129, the entry below).
