@@ -7,7 +7,7 @@ Ven en_s 0 PWL(0 0 100n 0 101n {vdd})
 
 * REGULATOR WITHOUT THE PUMP
 * CC on VOUT as in the top level, so the Miller capacitor spans the pass device alone
-XOTA vin 0 en vout vref ve vout ota
+XOTA vin 0 en en vout vref ve vout ota
 * the pass device as drawn in ldo_core (XMP), on the OTA output
 XPASS vout ve vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1040 nf=208
 + ad=150.8 pd=1100.16 as=152.25 ps=1110.74

@@ -23,23 +23,23 @@ VPG inpg_s 0 0.8
 RPG inpg_s inpg 1k
 
 * LOADED: pump switched load, 330 kOhm to 0.3 V; CC to 0.8 V
-XL vinl 0 en inpl innl outl ccl ota
+XL vinl 0 en en inpl innl outl ccl ota
 RLOAD outl load_s 330k
 VLOAD load_s 0 0.3
 RCCL ccl cc_s 1k
 VCC cc_s 0 0.8
 
 * LOADED AS THE PUMP: 8 uS, 125 kOhm to 0.3 V
-XT vint 0 en inpt innt outt cct ota
+XT vint 0 en en inpt innt outt cct ota
 RLOADT outt load_s 125k
 RCCT cct cc_s 1k
 
 * UNLOADED
-XU vinu 0 en inpu innu outu ccu ota
+XU vinu 0 en en inpu innu outu ccu ota
 RCCU ccu cc_s 1k
 
 * OUTPUT HELD AT MID-RANGE: gm and Cc
-XG ving 0 en inpg inng outg ccg ota
+XG ving 0 en en inpg inng outg ccg ota
 VOH outg mid 0
 VCCG ccg_s 0 0.8
 RCCG ccg ccg_s 1k

@@ -4,13 +4,13 @@ VINA vina_s 0 {vdd}
 VAMA vina_s vina 0
 VENA ena_s 0 PWL(0 0 1u 0 1.1u {vdd})
 RENA ena_s ena 1k
-XA vina 0 ena inpa inna outa cca ota
+XA vina 0 ena ena inpa inna outa cca ota
 
 * SUPPLY RAMP 0 TO VDD IN 5 US, EN FOLLOWING VIN
 VINB vinb_s 0 PWL(0 0 0.5u 0 5.5u {vdd})
 VAMB vinb_s vinb 0
 RENB vinb_s enb 1k
-XB vinb 0 enb inpb innb outb ccb ota
+XB vinb 0 enb enb inpb innb outb ccb ota
 
 * SUPPLY LEVEL FOR THE RAMP TIMING
 VLEVEL level 0 {vdd}

@@ -9,7 +9,9 @@
 * edges through the harness's 1 kohm. 50 ns at 0.5 mA was the worst of 50 ns to 1 us at 0.5 and
 * 5 mA in a sweep of scratch copies started from the enable edge (circuit of commit b0572a8;
 * the sweep's decks and logs were not kept): the reference, the buckets and the ready timer are
-* reset, while VOUT has lost only about 0.2 V.
+* reset, while VOUT has lost only about 0.2 V. With the enable path mended (doc/failures.md),
+* copies of this deck at fast, VIN 1.8 V with 50, 200, 500 ns and 1 us off give 11.6 to 11.8 mV
+* at 0.5 mA and 9.5 to 9.6 mV at 5 mA: the peak is the settled ripple's top, whatever the width.
 Ven en_s 0 PWL(0 {vdd} 1.7u {vdd} 1.701u 0 1.751u 0 1.752u {vdd})
 
 * HOLD

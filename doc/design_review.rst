@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed twice by reading and hand calculation, before any simulation (R1 to R9,
 then S1 to S3). The corners were then reviewed on the schematic (C1 to C5), and the drawn core on
-its extraction (E1 to E8; E3's mend is not landed, and its row is pending). Each row gives the
+its extraction (E1 to E8). Each row gives the
 failing case, its severity, the fix, the run that covers it and what that run showed. Unless a
 row says otherwise, the figures are from the whole ``signoff run signoff/ldo.toml`` of the
 clean-clone CI run on commit 47e83ad (schematic).
@@ -198,15 +198,28 @@ clean-clone CI run on commit 47e83ad (schematic).
        64.6° where the held case reads 53.9°
    * - E3
      - A disable of a few hundred nanoseconds, or less, and a re-enable while the buckets, the
-       decaps and VOUT still hold charge was not covered; the first enable was.
+       decaps and VOUT still hold charge was not covered; the first enable was. Disabled for
+       50 ns at 0.5 mA and enabled again, the regulator overshot by 70.4 mV at fast, VIN 1.8 V:
+       RDY started the OTA's bias, whose start-up kick pulled VE down; VE had fallen with VOUT
+       while disabled; and MP1's filter capacitor still held charge, so VR restarted hotter.
      - moderate
-     - the bench reenable (50 ns off at 0.5 mA, the worst of 50 ns to 1 us at 0.5 and 5 mA,
-       started from a DC solution) and the row reenable_overshoot (24 mV, every corner, both VIN
-       ends); the circuit is not mended yet (doc/failures.md)
-     - reenable_overshoot, pending
-     - ``signoff sim signoff/ldo.toml reenable`` at every corner and both VIN on the working tree
-       of commit 7094830 (extracted core): 16.6 to 70.4 mV, six of ten points over 24 mV, the
-       worst at fast, 1.8 V
+     - the bench reenable (50 ns off at 0.5 mA, before the mend the worst of 50 ns to 1 us at
+       0.5 and 5 mA, started from a DC solution) and the row reenable_overshoot (24 mV, every
+       corner, both VIN ends); the OTA's bias runs from EN and a new RDY pin holds its output
+       at VIN until the reference is ready (XMOFFD W 2, XMPULL W 16); MP1's filter capacitor is
+       emptied while disabled; the ready timer's capacitor is 0.18 pF (was 0.12 pF); seven
+       attempts in doc/failures.md
+     - reenable_overshoot; regulation, startup and iq benches for what the mend could move;
+       the ota_startup_open fault
+     - before: ``signoff sim signoff/ldo.toml reenable`` at every corner and both VIN on the
+       working tree of commit 7094830 (extracted core), 16.6 to 70.4 mV, six of ten points over
+       24 mV. After, on the commit that lands the mend (extracted core): the same command gives
+       3.7 to 12.2 mV, worst at fs_cold, 1.8 V; copies of the deck at fast, 1.8 V with 50 ns to
+       1 us off at 0.5 and 5 mA peak at the settled ripple's top (9.5 to 11.8 mV);
+       ``signoff sim signoff/ldo.toml regulation startup iq`` meets every row (enable overshoot
+       12.1 mV, start-up 3.26 us, quiescent current 143.5 uA); ``signoff run signoff/ldo.toml
+       --only faults`` still catches ota_startup_open. Not bounded by a row: VOUT falls to
+       0.38 V (fast, 1.8 V) or near VSS during the restart, since the pass gate waits for RDY
    * - E4
      - ``make sim`` on a fresh clone stopped on the missing drawn core.
      - medium

@@ -1,9 +1,9 @@
 .subckt ldo VIN VSS VREF VFB VOUT EN CLK HOLD
 * ERROR AMPLIFIER
 * Non-inverting input on VFB: VOUT up moves VE up, which lifts VG and turns the pass device down.
-* Enabled by the reference's RDY, a timer that runs once the reference's loop does, so VOUT does
-* not rise while VR and VAIN are still starting.
-XOTA VIN VSS RDY VFB VREF VE VOUT ota
+* Biased from EN; its output is held at VIN until the reference's RDY, a timer that runs once the
+* reference's loop does, so VOUT does not rise while VR and VAIN are still starting.
+XOTA VIN VSS EN RDY VFB VREF VE VOUT ota
 
 * OFFSET REFERENCE
 XREF VIN VSS EN VR VAIN RDY offset_ref

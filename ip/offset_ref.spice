@@ -4,6 +4,7 @@ XMENP ENB EN VIN VIN sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2
 XMENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMOFFP P EN VIN VIN sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror off
 XMOFFX X1 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOFFPF PF EN VIN VIN sky130_fd_pr__pfet_01v8_lvt W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ empties CF, so a restart after a short disable starts like the first; L 1: little leakage through RF into MP1's gate
 
 * THRESHOLD LOOP
 * M1 sets VA = Vgs at about 0.2 uA; MPA drives 1.7 uA into the string, so VR is a fixed fraction of Vgs.
@@ -61,19 +62,21 @@ XMOFFA XA ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=
 XMOFFVA VAIN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * READY
-* RDY enables the error amplifier and releases the pass gate. Enabled at EN, the amplifier
+* RDY releases the error amplifier's output and the pass gate. Released at EN, the amplifier
 * brought VOUT up within 0.3 us, before VR had settled and while VAIN still lagged under the
 * buckets' first charge, so the offset was short and VOUT overshot. A copy of the mirror charges
-* CT only once the threshold loop runs, so RDY cannot come before the reference does.
+* CT only once the threshold loop runs, so RDY cannot come before the reference does. After a
+* short disable VOUT still holds most of its charge and reaches 0.8 V sooner after RDY than from
+* a cold start, so the wait must outlast VR's restart peak (about 0.5 us after EN at fast, 1.8 V).
 XMPT TM P VIN VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.15 uA like MPD2, more while the kick holds P low
-XCT TM VSS sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ 0.12 pF: RDY 0.20 us after EN at fast, 1.8 V, 0.63 us at slow, 1.1 V; 0.24 pF left VOUT 35 mV low at 3.2 us at slow, 1.1 V, 0.06 pF let it overshoot 27 mV at fast, 1.8 V
+XCT TM VSS sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 $ 0.18 pF: RDY 0.29 us after EN at fast, 1.8 V and 0.74 us at slow, 1.1 V (reference alone); at 0.12 pF (0.18 and 0.60 us) VOUT overshot 22 mV after a 50 ns disable at fast, 1.8 V, 0.5 mA, with the OTA and CF mends; 0.24 pF left VOUT 35 mV low at 3.2 us at slow, 1.1 V while RDY still started the OTA's bias
 XMTR TM ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ empties CT while disabled
-* The inverter trips near VIN/2, so at one corner the wait grows with VIN; across corners the
-* mirror's current sets it, and the slow corner at 1.1 V waits longest (XCT's figures). CT ends at
-* VIN: no static current.
+* The inverter trips near VIN/2, but the mirror's current (the kick's above all) grows faster with
+* VIN, so at one corner the wait shrinks as VIN rises; across corners the mirror's current sets it,
+* and the slow corner at 1.1 V waits longest (XCT's figures). CT ends at VIN: no static current.
 XMRP RN TM VIN VIN sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1: little current while CT passes the trip point
 XMRN RN TM VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1 like XMRP, for the same small crowbar current
-XMRIP RDY RN VIN VIN sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two enable inputs, about 30 fF
+XMRIP RDY RN VIN VIN sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the OTA's RDY inputs (XMPULL, W 16 L 1, about 0.15 pF) and the core's XMOFF
 XMRIN RDY RN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds RDY low while disabled and during the wait
 
 * DECOUPLING

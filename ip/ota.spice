@@ -1,4 +1,4 @@
-.subckt ota VIN VSS EN INP INN OUT CC
+.subckt ota VIN VSS EN RDY INP INN OUT CC
 
 * ENABLE
 XMENP ENB EN VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, lvt for VIN 1.1 V
@@ -77,9 +77,16 @@ XMOFFC vbpc EN VIN VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=0.5 ad=0.145 as=0.145 p
 XMOFFN vbn ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMOFFM foldm EN VIN VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output branch off; L 1 against leakage into the folding node
 XMOFFO foldo EN VIN VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMOFFD pdrive ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMOFFL vclamp ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPULL OUT EN VIN VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ OUT to VIN, pass device off at enable; L 1: 2/0.35 leaked 0.4 uA and 0.43 uS at OUT at fs, 70 C
+
+* OUTPUT HOLD
+* EN runs the bias, so it has settled when RDY comes; until RDY the output branch is off and OUT
+* sits at VIN. Enabled by RDY, the bias's start-up overshoot (vbn 0.73 V against 0.56 V) turned
+* the output's pull-down fully on and dropped VE by 0.3 V in 20 ns, and VOUT jumped by 0.25 V.
+XMRDP RDYB RDY VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, lvt for VIN 1.1 V
+XMRDN RDYB RDY VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOFFD pdrive RDYB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-down off until RDY; W 2: at W 0.5 the bias start-up's current through XMFOM lifted pdrive to 0.8 V and VE fell 0.1 V before RDY (fast, 1.1 V)
+XMPULL OUT RDY VIN VIN sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32 $ OUT to VIN, pass device off until RDY; W 16: at W 4 VE fell with VOUT through C_c while disabled and VOUT overshot 44 mV after a 50 ns disable (fast, 1.8 V), at W 12 15 mV (fast, 1.1 V); at W 40 VE rose so fast at the disable that VOUT rose 42 mV (slow, 1.8 V); L 1: 2/0.35 leaked 0.4 uA and 0.43 uS at OUT at fs, 70 C
 
 * MILLER CAPACITOR
 * 34 x 38 um x 38 um, ~100 pF: gm/(2 pi Cc) ~ 2.8 MHz at typical (ota_gain bench), which the held loop carries with
@@ -109,6 +116,7 @@ Cw_diodeo diodeo VSS 10f $ wire load est.
 Cw_start start VSS 3f $ wire load est.
 Cw_vclamp vclamp VSS 5f $ wire load est.
 Cw_enb ENB VSS 3f $ wire load est.
+Cw_rdyb RDYB VSS 3f $ wire load est.
 Cw_inp INP VSS 10f $ wire load est.
 Cw_inn INN VSS 10f $ wire load est.
 .ends ota

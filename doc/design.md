@@ -16,7 +16,7 @@ Input Voltage and 99.1% Current Efficiency" (section III).
 
 | block | ports | file |
 |---|---|---|
-| ota | VIN VSS EN INP INN OUT CC | ip/ota.spice |
+| ota | VIN VSS EN RDY INP INN OUT CC | ip/ota.spice |
 | offset_ref | VIN VSS EN VR VAIN RDY | ip/offset_ref.spice |
 | ldo_core (offset pump and pass device, drawn) | VIN VSS EN VE VG VR VAIN VOUT PH1_0..7 PH2_0..7 | ip/ldo_core.spice, layout/ldo_core.tcl |
 | phase_gen | VIN VSS CLK EN HOLD PH1_0..7 PH2_0..7 | ip/phase_gen.spice |
@@ -25,15 +25,39 @@ Input Voltage and 99.1% Current Efficiency" (section III).
 The OTA's non-inverting input is VFB, so a rising VOUT lifts VE and VG and turns the pass device
 down. CC is tied to VOUT inside `ldo`, so the Miller capacitor spans pump and pass device.
 
-Start-up order: EN starts the reference and the phase generator, so the pump samples VR and VAIN
-into its buckets at once. The reference's RDY, which a copy of its mirror current raises once the
-threshold loop runs (0.20 us after EN at fast, VIN 1.8 V; 0.63 us at slow, VIN 1.1 V; ref_startup
-deck with the reference alone), enables the
-OTA and releases the pass gate (the EN pin of `ota` and of `ldo_core`). RDY is a timer, not a
-level check: it holds VOUT back while the reference starts, and its capacitor is a compromise
-between the overshoot at fast, VIN 1.8 V (19.5 mV, row 24 mV) and the start-up at slow, VIN
-1.1 V (VOUT 802 mV when the regulation bench's first window opens at 3.2 us); doc/failures.md
-has both.
+Start-up order: EN starts the reference, the phase generator and the OTA's bias, so the pump
+samples VR and VAIN into its buckets at once and the OTA's bias has settled before it is needed.
+The reference's RDY, which a copy of its mirror current raises once the threshold loop runs
+(0.29 us after EN at fast, VIN 1.8 V; 0.74 us at slow, VIN 1.1 V; the reference alone with CT
+at 0.18 pF, in a copy of the ref_startup deck), releases the OTA's output, which the OTA holds at VIN until then, and the
+pass gate (the RDY pin of `ota` and the EN pin of `ldo_core`). RDY is a timer, not a level check:
+it holds VOUT back while the reference starts, and its capacitor (0.18 pF) is a compromise
+between the overshoot at fast, VIN 1.8 V and the start-up at slow, VIN 1.1 V; doc/failures.md
+has both. With the mend of the enable path (`signoff sim signoff/ldo.toml regulation startup
+iq` on the commit that lands it, every point of the rows, extracted core) the enable overshoot
+is 12.1 mV at fast, VIN 1.8 V (row 24 mV), the accuracy at slow, VIN 1.1 V, whose first window
+opens at 3.2 us, 3.7 mV, and the start-up at slow, 0 C, VIN 1.1 V, 5 mA 3.26 us.
+
+Re-enable: a disable resets the reference (VR, VAIN and their decaps are pulled to VSS, CT and
+MP1's filter capacitor CF are emptied), the buckets (every slice samples while EN is low) and the
+OTA's bias, but not VOUT, which the load alone discharges: at 0.5 mA its 200 pF lose about 0.2 V
+in the first 100 ns. Before the mend, VOUT therefore reached 0.8 V soon after RDY, while VR was
+still at the peak of its restart, and overshot. Four things now keep that from overshooting: the OTA's bias runs
+from EN, so no start-up transient of the bias reaches its output at RDY; its output pull-up
+(XMPULL, W 16) keeps VE near VIN while VOUT falls through C_c, so the pass gate is not released
+onto a low VE; CF is emptied while disabled, so the threshold loop restarts as from cold; and the
+0.18 pF timer lets VR pass its peak before VOUT arrives. The reenable bench starts the running
+regulator from a DC solution and disables it for 50 ns at 0.5 mA, before the mend the worst of
+50 ns to 1 us at 0.5 and 5 mA: the row reenable_overshoot gives 3.7 to 12.2 mV at every corner
+and both ends of VIN (`signoff sim signoff/ldo.toml reenable`, extracted core), against 16.6 to
+70.4 mV before the mend, and every width from 50 ns to 1 us now peaks at the settled ripple's top
+(doc/failures.md has the runs). The pull-up trades one excursion against another: a stronger
+one lifts VE, and through C_c VOUT, in the first 10 ns of a disable, while the pass device is
+already off; the bench prints that peak (off_peak_mv, no row), 22.2 mV above 0.8 V at fast,
+VIN 1.8 V, against 16.4 mV before the mend. And since the pass gate stays off until RDY, a
+disable of any width is a restart of the output: after 50 ns off at 0.5 mA VOUT falls to 0.38 V
+at fast, VIN 1.8 V, and near VSS at most corners, before it comes back to 0.8 V with no peak above the settled
+ripple's top.
 
 ## Offset pump
 
@@ -352,6 +376,6 @@ come with the trim of the offset slope, which is the first digital block.
 | bucket plates | MIM over substrate | every top plate on M; C's bottom plate on CT, B's on BT over a metal2 shield tied to CT | M faces no fixed net and BT's plate faces CT, so their charge stays in the chain; the chain loses half what the stacked core did |
 | bootstrap reference | bucket side of each switch | CT for both switches | the VG switch's bootstrap took its charge out of B: moving it to CT gave back 61 mV of offset at fast, VIN 1.8 V, VE 1.7 V (commit a67b418, extracted core) |
 | VE to VOUT | C_c only | 11.8 pF of MIM from VE to VOUT in the drawn core, besides C_c | each entering slice's charge comes from VOUT's 200 pF rather than through the nulling resistor |
-| reference outputs, start-up | VR, VAIN | VR, VAIN and RDY, which enables the OTA and releases the pass gate | the OTA brought VOUT up before VAIN − VR had settled, and VOUT overshot |
+| reference outputs, start-up | VR, VAIN | VR, VAIN and RDY, which releases the OTA's output and the pass gate; EN biases the OTA | the OTA brought VOUT up before VAIN − VR had settled, and VOUT overshot; enabled by RDY, the OTA's bias start-up pulled VE down at a re-enable |
 | reference outputs | not given | 1.8 kohm from each buffer to its decoupling array | the buckets return up to 10 uA; 5 kohm moved VR 30 mV |
 | phase generator | eight non-overlap slices | one break-before-make pair per counter bit, shared by slices k and k + 4 | X_(k+4) = ¬X_k; half the transistors |

@@ -531,11 +531,58 @@ and phase generator.
   16.6 to 70.4 mV above 0.8 V; six of the ten points miss the 24 mV of the row
   reenable_overshoot, the worst at fast, VIN 1.8 V (70.4 mV, 0.23 us after the edge), the least
   at slow, 1.1 V (16.6 mV). The first enable from cold overshoots 16.7 mV at fast, 1.8 V
-  (enable_overshoot). Cause, not isolated in a recorded run: a disable of 50 ns resets the
-  reference's outputs, the buckets and the ready timer while VOUT has lost only about 0.2 V, and
-  the amplifier restarts with VOUT near its target; the working copy named below attributes the
-  kick to the amplifier's bias start-up and the pass gate's release driving VE low before the
-  loop has its offset back. Fix: not landed. A mend was tried in a
-  working copy (the amplifier biased from EN and its output held at VIN until RDY, the
-  reference's filter capacitor CF emptied while disabled, a longer ready wait), with no
-  recorded run of the whole configuration; the row stays in signoff/pending with its figure.
+  (enable_overshoot). In a cold-start variant of the deck (first enable at 0, disable at 3.4 us,
+  fast, VIN 1.8 V, blocks of commit b0572a8, extracted core) the width of the disable gave:
+
+  | disable | 50 ns | 100 ns | 200 ns | 300 ns | 500 ns | 1 us |
+  |---|---|---|---|---|---|---|
+  | 0.5 mA | 70.4 mV | 69.4 mV | 51.5 mV | 35.6 mV | 28.3 mV | 17.4 mV |
+  | 5 mA | 42.3 mV | 27.6 mV | 18.5 mV | 13.1 mV | 9.3 mV | 9.1 mV |
+
+  Cause, from VOUT, VE, VG, VR, VAIN, RDY and the OTA's vbn, pdrive and folding nodes written out
+  in copies of that cold-start deck (fast, VIN 1.8 V, 0.5 mA, 50 ns), in three parts. A disable
+  resets the reference, the buckets and the ready timer within 50 ns, but VOUT keeps its charge
+  (0.64 V at the re-enable and RDY), so VOUT reaches 0.8 V within 0.1 us of RDY instead of
+  0.4 us from cold. (1) RDY also started the OTA's bias; the start-up kick drove vbn to 0.73 V
+  (0.56 V running), and with VOUT 0.15 V below VREF the tail's overcurrent turned the output's
+  pull-down fully on: VE fell 0.3 V in 20 ns and VOUT jumped from 0.57 to 0.87 V in 40 ns.
+  (2) While disabled, VE fell with VOUT through C_c, because XMPULL (W 4) conducts little with
+  VE 0.17 V below VIN; the pass gate was then released onto a low VE. At 5 mA VE fell to 0.78 V
+  and the running pump carried it to VG (1.20 V) against XMOFF before RDY. (3) CF, MP1's 200 ns
+  filter capacitor, still held its charge after 50 ns (PF 1.47 V against 1.8 V from cold), so
+  the threshold loop restarted hotter: VR peaked 137 mV above its final value against 57 mV
+  from cold, and RDY came 131 ns after the edge against 179 ns (reference alone with 6 pF loads,
+  a copy of the ref_startup deck, fast, VIN 1.8 V). With VAIN − VR near zero and VE at its top,
+  VOUT stayed at 0.858 V for 0.3 us until VR came down.
+  Fix, in seven attempts recorded on copies of the cold-start deck (fast, VIN 1.8 V, 0.5 mA,
+  50 ns, blocks of commit b0572a8 changed as listed, extracted core):
+
+  | attempt | change | re-enable overshoot |
+  |---|---|---|
+  | 1 | VR and VAIN decaps not pulled to VSS while disabled | 70.3 mV: VR peaked at 0.255 V on its restart |
+  | 2 | XMPULL W 40 | 52.7 mV (5 mA: 9.5 mV): VE held at 1.76 V, the bias kick remained |
+  | 3 | and the OTA's bias from EN, its output released by RDY (new pin) | 43.7 mV: VR's restart peak remained |
+  | 4 | and XMOFFPF empties CF while disabled | 21.7 mV, within 2.3 mV of the row |
+  | 5 | and CT 0.18 pF (was 0.12 pF) | 11.5 mV, but at the disable XMPULL lifted VE and, through C_c, VOUT by 42 mV (slow, VIN 1.8 V) |
+  | 6 | XMPULL W 12 | 12.7 mV, but 24.3 mV at fast, VIN 1.1 V, where VE sits 0.16 V below VIN and XMOFFD (W 0.5) let the bias kick lift pdrive to 0.8 V before RDY |
+  | 7 | XMOFFD W 2, XMPULL W 12, then W 16 | at fast, VIN 1.1 V 15.3 mV, then 6.2 mV; at fast, VIN 1.8 V 11.7 mV with W 16 |
+
+  Kept: attempt 1 undone; in `ota`, EN runs the bias and the new RDY pin releases the output
+  (XMOFFD, W 2, on RDYB; XMPULL, W 16, L 1, on RDY); in `offset_ref`, XMOFFPF (0.5/1 lvt) and CT
+  at 0.18 pF. On the commit that lands them (extracted core): `signoff sim signoff/ldo.toml
+  reenable` gives 3.7 to 12.2 mV at every corner and both ends of VIN, the worst at fs_cold,
+  1.8 V; copies of the landed deck at fast, VIN 1.8 V with 50, 200, 500 ns and 1 us off give
+  11.6 to 11.8 mV at 0.5 mA and 9.5 to 9.6 mV at 5 mA, the settled ripple's top (VOUT sits at
+  0.811 V before the disable). `signoff sim signoff/ldo.toml regulation startup iq`: every row
+  met as before, enable overshoot 12.1 mV at fast, VIN 1.8 V (16.7 mV before), accuracy
+  12.1 mV at worst (fs_cold, 1.8 V), start-up 3.26 us at slow, 0 C, VIN 1.1 V, 5 mA (3.21 us
+  before), quiescent current 143.5 uA; ripple_stretch, the 2 mV goal, still missed at 1.8 V.
+  The ota_startup_open fault is still caught (8 of 10 runs give no start time).
+  The price, two excursions that no row bounds. First, XMPULL lifts VE, and through C_c VOUT,
+  in the first 10 ns of a disable while the pass device is already off: 22.2 mV above 0.8 V at
+  fast, VIN 1.8 V, 0.5 mA (off_peak_mv, printed by the bench), against 16.4 mV before. Second,
+  the pass gate stays off until RDY, which the larger CT delays, so the load drains VOUT for
+  longer: after 50 ns off at 0.5 mA VOUT falls to 0.38 V at fast, 1.8 V (undershoot_mv 431),
+  to 0.26 V after 200 ns, and to below 0.04 V after 500 ns, 1 us or at 5 mA (the copies above);
+  in the bench's run at every corner undershoot_mv reaches 814. A disable of the regulator is a
+  restart of its output, however short.
