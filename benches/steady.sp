@@ -17,8 +17,10 @@
 * 5 mA), so VOUT first dips and the loop lifts it; a drive above the need would overshoot at
 * 0.5 mA, which empties 200 pF slowly. VOUT stays within 0.3 mV of its final band from 0.5 to
 * 1.5 us on (the 12 points of core_accuracy and VIN 1.0 V, 2 mA at slow; 3 us copies of this deck
-* on commit b0572a8's circuit), so the four pump cycles from 1.7 us on are settled. From the
-* enable edge the same deck waited until 3.7 us.
+* on commit b0572a8's circuit). The four pump cycles from 1.3 us on read each of the 62 runs of
+* this bench within -0.04 to +0.58 mV of the four from 1.7 us on, and every row's worst within
+* its noise (doc/ci-time.md); a window from 1.0 us read up to 8.3 mV more at VIN 1.0 V, 2 mA.
+* From the enable edge the same deck waited until 3.7 us.
 Ven en_s 0 {vdd}
 
 * HOLD
@@ -33,12 +35,12 @@ Iprog vprog prog {iload/10}
 
 .ic v(vout)=0.8 v(xldo.ve)={vdd - 0.05 - 60*iload} v(xldo.vg)={vdd - 0.05 - 60*iload}
 .save v(vout)
-.tran 1n 2.5u
+.tran 1n 2.1u
 .control
 run
 * four whole pump cycles
-meas tran e_hi max v(vout) from=1.7u to=2.5u
-meas tran e_lo min v(vout) from=1.7u to=2.5u
+meas tran e_hi max v(vout) from=1.3u to=2.1u
+meas tran e_lo min v(vout) from=1.3u to=2.1u
 let vout_err_mv = 1e3 * max(abs(e_hi - 0.8), abs(e_lo - 0.8))
 echo "vout_err_mv = $&vout_err_mv"
 .endc

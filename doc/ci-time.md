@@ -193,3 +193,48 @@ build machine allows within CI's 120 minutes (517 on 50f0c6f). The rest goes to 
 bench (11 runs of 11.5 us, each timing the enable from cold), pm (10 runs of 11.5 us), the 62
 steady runs, and the new reenable bench (10 runs of 5 us); this run's load inflated every
 figure, and a run on an idle or 2-core machine was not made.
+
+### The steady window from 1.3 us
+
+The steady deck is now 2.1 us, its four-cycle window from 1.3 us (2.5 and 1.7 us before). A
+copy of the deck on commit bb6836a's circuit that printed the old window's figure beside those of
+windows from 1.0, 1.2, 1.3, 1.4 and 1.5 us, run as `signoff sim signoff/ldo.toml steady -j 8`
+(all 62 runs) and `signoff sim signoff/ldo_core.toml steady` (its 12), both on the extracted
+core, gave:
+
+| window from | each run against 1.7 us, ldo.toml (62) | each run, ldo_core.toml (12) |
+|---|---|---|
+| 1.0 us | -0.10 to +8.33 mV | -0.01 to +0.55 mV |
+| 1.2 us | -0.07 to +0.73 mV | -0.01 to +0.11 mV |
+| 1.3 us | -0.04 to +0.58 mV | -0.01 to +0.11 mV |
+| 1.5 us | -0.04 to +0.58 mV | -0.00 to +0.11 mV |
+
+| row (worst run) | window from 1.7 us | from 1.3 us |
+|---|---|---|
+| accuracy_mismatch (slow, 0 C, 1.1 V, 5 mA, 30 samples) | 6.736 mV, sample 9 | 6.728 mV, sample 9 |
+| accuracy_mismatch_high_vin (fast, 70 C, 1.8 V, 0.5 mA, 30 samples) | 13.818 mV, sample 1 | 14.063 mV, sample 1 |
+| accuracy_hot_low_vin (fs_cold, 70 C, 1.1 V, 0.5 mA) | 9.738 mV | 9.802 mV |
+| low_vin_stretch (slow, 0 C, 1.0 V, 2 mA) | 1.941 mV | 1.944 mV |
+| core_accuracy (ldo_core.toml, 12 points) | 11.423 mV, fast 1.8 V 0.5 mA | 11.471 mV, same point |
+
+The window from 1.0 us reads VIN 1.0 V, 2 mA before it has settled (10.27 against 1.94 mV). From
+1.3 us on, the one run that moves by more than 0.2 mV at VIN 1.1 V is sample 17 of
+accuracy_mismatch (+0.58 mV): its VOUT is still 0.6 mV off between 1.5 and 1.7 us, which the
+later window leaves out, so the earlier window reads more error, not less. At VIN 1.8 V the
+figures carry the bench's numerical noise of about 1 mV (above). The same whole-bench run with
+the 2.5 us deck took 7108 CPU-s (user and system time from `time`, 8 runs at a time on an
+otherwise idle machine, `nproc` 8): 115 CPU-s a run, 46 CPU-s per simulated us of the regulator.
+The cut takes 0.4 of 2.5 us off each of the 74 steady runs, about 16% of the bench.
+
+### Where a regulator run's time goes
+
+One steady run (slow, 0 C, 1.1 V, 5 mA, sample 1, 2.5 us; its run deck copied from the run folder
+and run by hand with `.options acct` and `rusage all`) took 97 s: 94.7 s of analysis, of which
+71.9 s loading the matrix (evaluating the devices), 10.8 s factoring and 2.7 s solving, over
+6654 timepoints (5738 accepted, 916 rejected) and 29029 Newton iterations (4.4 a timepoint), with
+4392 equations. The device models take three quarters of the time. The extracted core holds
+409 MOSFETs, 208 of them the pass device's fingers, each a device of its own in the extracted
+netlist (the schematic's one instance with nf 208); with the amplifier's 51, the reference's 66
+and the phase generator's 300 or so, the pass device is about a quarter of the device
+evaluations. A pass device drawn with fewer, wider fingers would cut that share; it changes the
+layout and every figure, and was not tried.
