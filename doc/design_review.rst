@@ -195,7 +195,8 @@ clean-clone CI run on commit 47e83ad (schematic).
        dba4704 (schematic of the reference): smallest margin 53.9° (VR follower, sf_hot, 1.8 V,
        held pump, crossing 3.42 MHz); threshold loop 56.8° (slow, 1.8 V), VAIN follower 60.0°
        (sf_hot, 1.1 V); a transient of the VR break with the running pump (scratch decks) gave
-       64.6° where the held case reads 53.9°
+       64.6° where the held case reads 53.9°; the closing clean-clone CI run on commit d27f545
+       (reference a schematic, core extracted) gives 53.85° at the same point, 66.19° at best
    * - E3
      - A disable of a few hundred nanoseconds, or less, and a re-enable while the buckets, the
        decaps and VOUT still hold charge was not covered; the first enable was. Disabled for
@@ -218,8 +219,10 @@ clean-clone CI run on commit 47e83ad (schematic).
        1 us off at 0.5 and 5 mA peak at the settled ripple's top (9.5 to 11.8 mV);
        ``signoff sim signoff/ldo.toml regulation startup iq`` meets every row (enable overshoot
        12.1 mV, start-up 3.26 us, quiescent current 143.5 uA); ``signoff run signoff/ldo.toml
-       --only faults`` still catches ota_startup_open. Not bounded by a row: VOUT falls to
-       0.38 V (fast, 1.8 V) or near VSS during the restart, since the pass gate waits for RDY
+       --only faults`` still catches ota_startup_open; the closing clean-clone CI run on commit
+       d27f545 gives reenable_overshoot 3.69 to 12.16 mV (worst fs_cold, 1.8 V), enable_overshoot
+       12.14 mV, and catches ota_startup_open. Not bounded by a row: VOUT falls to 0.38 V (fast,
+       1.8 V) or near VSS during the restart, since the pass gate waits for RDY
    * - E4
      - ``make sim`` on a fresh clone stopped on the missing drawn core.
      - medium
@@ -266,10 +269,14 @@ clean-clone CI run on commit 47e83ad (schematic).
        measures.
      - serious
      - KLU for every regulator transient; the steady, iq and pm decks start from a DC solution
-       with the regulator enabled (2.5, 3.7 and 11.5 us against 4.5, 5.6 and 13 us); the pump
-       bench saves only what it reads; no row, corner, ``at`` point, sample or limit changed
+       with the regulator enabled (2.1, 3.7 and 11.5 us against 4.5, 5.6 and 13 us; the steady
+       window from 1.3 us, each of its runs within −0.04 to +0.58 mV of the later window); the
+       pump bench saves only what it reads; no row, corner, ``at`` point, sample or limit changed.
+       Not met: the rest and why are in doc/ci-time.md
      - the whole CI run (doc/ci-time.md, per bench before and after)
-     - clean-clone CI run on commit 03b8ac5 (shared with other simulations at nice 19): 361
-       CPU-minutes and 69 minutes of wall time against 517 and 70 on 50f0c6f; still over 240,
-       not met (doc/ci-time.md); figures equal at every row whose deck did not change, steady
-       within −0.67 to +0.15 mV a sample
+     - closing clean-clone CI run on commit d27f545 (idle machine, ``nproc`` 8): green, 460
+       CPU-minutes and 62.8 minutes of wall time, against 517 and 70 on 50f0c6f; over the 240
+       CPU-minutes by 220, of which the regulator's transient benches take 434 (steady 171,
+       regulation 102, reenable 66, pm 58); the steady window's figures equal those of the later
+       window within −0.04 to +0.58 mV a run (``signoff sim`` of the bench with both windows on
+       commit bb6836a)

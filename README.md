@@ -25,33 +25,35 @@ restores gate drive at low VIN. Every block is hand-written SPICE on sky130A tra
 Every figure below is from the extracted core (ldo_core drawn by layout/ldo_core.tcl, extracted
 by Magic with capacitance only; the OTA, the reference and the phase generator are schematics):
 the worst value over the locked corners and the VIN values each row names. The figures are from
-the clean-clone `.ci/run` on commit 03b8ac5 (empty HOME, 8 cores; doc/ci-time.md gives its time).
-It ended SIGNOFF OPEN on signoff/ldo.toml, whose open items are model_load_regulation (the model
-is not built) and reenable_overshoot (a short disable and re-enable overshoots; not mended yet),
-and SIGNOFF PASS on signoff/ldo_core.toml. In that run the drawn core is clean in DRC (the kit's
-KLayout deck and Magic's rules) and matches its schematic in LVS, and the three planted faults
-are caught.
+the clean-clone `.ci/run` on commit d27f545 (empty HOME, 8 cores, 62.8 minutes and 460
+CPU-minutes; doc/ci-time.md gives its time and why it is still over what a 2-core machine allows).
+It ended SIGNOFF OPEN on signoff/ldo.toml, whose one open item is model_load_regulation (the
+model bench did not exist on that commit), and SIGNOFF PASS on signoff/ldo_core.toml. In that run
+the drawn core is clean in DRC (the kit's KLayout deck and Magic's rules) and matches its
+schematic in LVS, and the three planted faults are caught. signoff's table marks the rows of
+ldo.toml 'met on the schematic', its words for a configuration of kind models; their decks
+simulate the extracted core.
 
 | row | worst figure | where | limit | status |
 |---|---|---|---|---|
 | function_typical | 5.1 mV | typical, 1.2 V | ≤ 24 mV | met |
-| accuracy | 12.1 mV | fs_cold, 1.8 V | ≤ 24 mV | met; 3.7 to 11.6 mV at the 9 other points |
-| accuracy_mismatch (30 samples) | 5.78 mV | slow, 0 C, 1.1 V, 5 mA | ≤ 24 mV | met |
-| load_regulation | 0.73 mV/mA | fs_cold, 1.8 V | ≤ 2 mV/mA | met |
+| accuracy | 12.1 mV | fs_cold, 1.8 V | ≤ 24 mV | met; 3.7 mV at best |
+| accuracy_mismatch (30 samples) | 6.73 mV | slow, 0 C, 1.1 V, 5 mA, sample 9 | ≤ 24 mV | met |
+| load_regulation | 0.73 mV/mA | fs_cold, 1.8 V | ≤ 2 mV/mA | met; 0.34 mV/mA at best |
 | load_step_settling (to 5 mV) | 0.76 us | fs_cold, 1.1 V | ≤ 2 us | met |
-| ripple at 5 mA | 3.88 mV | typical, 1.8 V | ≤ 5 mV | met; 3.0 to 3.7 mV at the other corners at 1.8 V, 0.7 to 1.6 mV at 1.1 V |
+| ripple at 5 mA | 3.87 mV | typical, 1.8 V | ≤ 5 mV | met; 0.74 mV at best |
 | pm_light (held pump) | 49.6° | sf_hot, 1.8 V | ≥ 45° | met |
 | pm_heavy (held pump) | 83.5° | sf_hot, 1.8 V | ≥ 45° | met |
-| startup | 3.21 us | slow, 0 C, 1.1 V, 5 mA | ≤ 5 us | met |
-| quiescent_current | 143 uA | typical, 1.2 V | ≤ 300 uA | met |
+| startup | 3.26 us | slow, 0 C, 1.1 V, 5 mA | ≤ 5 us | met |
+| quiescent_current | 143.5 uA | typical, 1.2 V | ≤ 300 uA | met |
 | gate_drive_limit (with the 15 mA pulse) | 0.923 V | slow, 1.1 V | ≤ 1.8 V | met |
 | ota_startup | 0.29 us | slow, 1.1 V | ≤ 2 us | met |
 | reference_startup | 1.11 us | slow, 1.1 V | ≤ 2 us | met |
-| core_accuracy (ldo_core.toml, extracted item) | 11.4 mV | fast, 1.8 V, 0.5 mA | ≤ 24 mV | met |
+| reference_stability (three loops, Tian's injection) | 53.9° | VR follower, sf_hot, 1.8 V, held pump | ≥ 45° | met; 66.2° at best |
+| core_accuracy (ldo_core.toml, extracted item) | 11.5 mV | fast, 1.8 V, 0.5 mA | ≤ 24 mV | met |
 | low_vin_stretch (VIN 1.0 V, 2 mA) | 1.94 mV | slow, 0 C | ≤ 24 mV | met (stretch) |
-| ripple_stretch | 3.88 mV | typical, 1.8 V | ≤ 2 mV | missed (stretch, gates nothing) |
-| reference_stability (three loops, Tian's injection) | 53.9° | VR follower, sf_hot, 1.8 V, held pump | ≥ 45° | met; threshold loop 56.8° (slow, 1.8 V), VAIN follower 60.0° (sf_hot, 1.1 V) |
-| model_load_regulation | none | | ≤ 25 % | open: the model is not built |
+| ripple_stretch | 3.87 mV | typical, 1.8 V | ≤ 2 mV | missed at 5 of 10 points (stretch, gates nothing) |
+| model_load_regulation | none | | ≤ 25 % | open on that commit: no model bench |
 
 Rows of the project's own configuration, on the same run:
 
@@ -59,19 +61,19 @@ Rows of the project's own configuration, on the same run:
 |---|---|---|---|---|
 | pump_pwell_forward | 0.227 V | sf_hot, 1.8 V | ≤ 0.35 V | met |
 | pump_oxide | 1.717 V | fs_cold, 1.8 V | ≤ 1.8 V | met |
-| phase_recovery (from an illegal state) | 5 clocks | all corners | ≤ 8 | met |
+| phase_recovery (from an illegal state) | 5 clocks | typical | ≤ 8 | met |
 | phase_gap | 2.36 ns | fast, 1.1 V | ≥ 2 ns | met |
 | phase_hold | 0 edges | all | 0 | met |
-| pm_held_slices | 4 | typical, 1.1 V | 4 | met |
+| pm_held_slices | 4 | all | 4 | met |
 | held_alpha | 0.793 | fast, 1.1 V | ≥ 0.45 | met |
 | held_offset_drift | 1.34 mV | fast, 1.1 V | ≤ 5 mV | met |
 | ota_loaded_gain | 48.4 dB | slow | ≥ 46 dB | met |
 | ota_loaded_gain_hot_low_vin | 47.5 dB | fs, 70 C, res and cap high, 1.1 V | ≥ 46 dB | met; 49.3 dB at ff, 70 C, 1.1 V |
 | accuracy_hot_low_vin | 9.8 mV | fs, 70 C, res and cap high, 1.1 V, 0.5 mA | ≤ 24 mV | met |
-| accuracy_mismatch_high_vin (30 samples) | 14.0 mV | fast, 70 C, 1.8 V, 0.5 mA | ≤ 24 mV | met; 9.0 to 14.0 mV over the samples |
+| accuracy_mismatch_high_vin (30 samples) | 14.1 mV | fast, 70 C, 1.8 V, 0.5 mA, sample 1 | ≤ 24 mV | met; 9.3 to 14.1 mV over the samples |
 | short_gate_drive (VOUT held near 0 V) | 1.578 V | slow, 1.8 V | ≤ 1.8 V | met |
-| enable_overshoot | 16.7 mV | fast, 1.8 V | ≤ 24 mV | met; 9.8 to 12.1 mV elsewhere |
-| reenable_overshoot (50 ns off at 0.5 mA) | 70.4 mV | fast, 1.8 V | ≤ 24 mV | missed at 6 of 10 points (16.6 mV at slow, 1.1 V); pending, not mended |
+| enable_overshoot | 12.1 mV | fast, 1.8 V | ≤ 24 mV | met; 9.0 mV at best |
+| reenable_overshoot (50 ns off at 0.5 mA) | 12.2 mV | fs_cold, 1.8 V | ≤ 24 mV | met; 3.7 mV at best |
 
 The schematic met every gating row before the core was drawn (clean-clone CI run on commit
 47e83ad), and the drawn core met them after the changes listed in doc/failures.md. The latest
@@ -81,7 +83,10 @@ the reference's divider at the smaller loss (ratio 0.129). Against the stacked c
 (clean-clone CI run on commit 727cbe5), the worst ripple fell from 4.39 to 3.88 mV and the
 enable overshoot from 19.5 to 16.7 mV, and the worst accuracy rose from 10.8 to 12.1 mV. The
 offset at the bottom of VE is 28 mV lower, but at A = 0.075 it still does not reach the law at
-heavy load; doc/design.md records that conflict and what the pump buys at the low end.
+heavy load; doc/design.md records that conflict and what the pump buys at the low end. The
+re-enable mend that followed (the OTA biased from EN and its output held at VIN until the
+reference is ready, MP1's filter capacitor emptied while disabled; doc/failures.md) took the
+worst re-enable overshoot from 70.4 to 12.2 mV and the enable overshoot from 16.7 to 12.1 mV.
 
 ## Sign-off
 

@@ -212,7 +212,7 @@ core, gave:
 | row (worst run) | window from 1.7 us | from 1.3 us |
 |---|---|---|
 | accuracy_mismatch (slow, 0 C, 1.1 V, 5 mA, 30 samples) | 6.736 mV, sample 9 | 6.728 mV, sample 9 |
-| accuracy_mismatch_high_vin (fast, 70 C, 1.8 V, 0.5 mA, 30 samples) | 13.818 mV, sample 1 | 14.063 mV, sample 1 |
+| accuracy_mismatch_high_vin (fast, 70 C, 1.8 V, 0.5 mA, 30 samples) | 13.818 mV, sample 1 | 14.062 mV, sample 1 |
 | accuracy_hot_low_vin (fs_cold, 70 C, 1.1 V, 0.5 mA) | 9.738 mV | 9.802 mV |
 | low_vin_stretch (slow, 0 C, 1.0 V, 2 mA) | 1.941 mV | 1.944 mV |
 | core_accuracy (ldo_core.toml, 12 points) | 11.423 mV, fast 1.8 V 0.5 mA | 11.471 mV, same point |
@@ -238,3 +238,63 @@ netlist (the schematic's one instance with nf 208); with the amplifier's 51, the
 and the phase generator's 300 or so, the pass device is about a quarter of the device
 evaluations. A pass device drawn with fewer, wider fingers would cut that share; it changes the
 layout and every figure, and was not tried.
+
+### The closing run (review finding E8)
+
+The clean-clone `.ci/run` on commit d27f545 (empty HOME, `nproc` 8, no other simulation on the
+machine until its last 12 minutes, when one single-threaded model run shared it with the last
+four regulation and reenable runs) took 62.8 minutes of wall time and 460 CPU-minutes (27480 s
+user and 136 s system time of the whole run, from `/usr/bin/time -v`): make test 3 s, the spec
+check of ldo.toml 3322 s and its faults 62 s, then ldo_core.toml with DRC 80 s, LVS 12 s,
+extraction 10 s, core_accuracy 366 s and the layout fault 10 s. Both configurations gave the
+verdicts of the run before (SIGNOFF OPEN on ldo.toml with model_load_regulation open, SIGNOFF
+PASS on ldo_core.toml), and the figures of the regulation, startup, iq and reenable benches are
+equal, to the digits recorded, to those of `signoff sim` of the same benches on commit bb6836a;
+the steady bench's are those of the window from 1.3 us above. Run minutes by bench (each run's folder, from
+its deck to its last log line; with at most 8 single-threaded runs on 8 cores they sum to
+466 minutes, close to the 460 CPU-minutes):
+
+| bench | runs | simulated us a run | run minutes, 03b8ac5 (loaded) | run minutes, d27f545 (idle) | CPU-s per simulated us |
+|---|---|---|---|---|---|
+| steady | 62 | 2.1 (2.5 before) | 167.7 | 134.4 | 62 |
+| steady (ldo_core.toml) | 12 | 2.1 (2.5 before) | 8.6 | 36.6 | 87 |
+| regulation | 11 | 11.5 | 109.0 | 102.1 | 48 |
+| reenable | 10 | 5 | 47.8 | 66.1 | 79 |
+| pm | 10 | 11.5 | 89.5 | 57.8 | 30 |
+| overload | 5 | 4 | 25.4 | 28.2 | 85 |
+| ota_gain | 7 | DC | 20.8 | 11.6 | |
+| pump | 10 | 4 (pump alone) | 15.7 | 7.3 | |
+| phase_gen, phase_gen_illegal | 15 | 1.11, 0.42 | 17.3 | 7.9 | |
+| startup | 2 | 6.6 | 12.7 | 6.6 | 30 |
+| iq | 1 | 3.7 | 3.5 | 2.5 | 40 |
+| ota_startup, ref_startup, ref_stability | 30 | blocks alone | 0.7 | 0.4 | |
+| faults (johnson_plain, ota_startup_open, xms_pwell_to_drain) | 18 | | | 4.3 | |
+| all | | | 518.7 | 465.6 | |
+
+The 03b8ac5 figures are wall minutes on a machine shared with other runs; its 361 CPU-minutes
+from `time` do not square with its 519 run minutes and this run's 460 CPU-minutes, and the
+difference was not looked into; this run's two measures agree. Figures per simulated us spread
+from 30 to 87 CPU-s with the same circuit: the held pump (pm) and the start-up are cheap, a
+restart (reenable) and the overload pulse are dear, and runs that shared the machine with many
+others (the steady bench) cost more than the same deck alone (46 CPU-s per us, above).
+
+**Not met: 460 CPU-minutes against the 240 that a 2-core build machine allows within CI's
+120 minutes.** On 2 cores this run would take about 230 minutes. Nothing was dropped or eased
+for the cuts above. Where the rest goes, in CPU-minutes of this run: the regulator's transient
+benches take 434 of the 460 (steady 171 over its 74 runs, regulation 102, reenable 66, pm 58,
+overload 28, startup and iq 9), at 30 to 87 CPU-s per simulated us; the blocks alone take 27.
+Why each stays as it is:
+
+- steady: 74 runs because the locked rows ask for 30 mismatch samples at slow and the project's
+  rows 30 at fast, VIN 1.8 V and 14 more points; 2.1 us a run is the DC start's settling (1.3 us,
+  the table above) and four pump cycles.
+- regulation: 11 runs of 11.5 us, since enable_overshoot and function_typical time the enable
+  from cold and each load level needs its settling and its window.
+- reenable: 10 runs of 5 us, the settled regulator, the disable and the restart.
+- pm: 10 runs of 11.5 us, two probe windows of one 400 kHz period each with their settling.
+
+A regulator run spends three quarters of its time evaluating devices (above). The levers left
+are the device count and the timepoints: the pass device's 208 extracted fingers are about a
+quarter of the device evaluations, and the phase generator's 300 transistors set most of the
+timepoints at every clock edge. Both change the circuit or its layout and every figure; neither
+was tried in this step.
