@@ -586,3 +586,31 @@ and phase generator.
   to 0.26 V after 200 ns, and to below 0.04 V after 500 ns, 1 us or at 5 mA (the copies above);
   in the bench's run at every corner undershoot_mv reaches 814. A disable of the regulator is a
   restart of its output, however short.
+
+## The model
+
+- **A linear model read 43% low at fast.** Symptom: the first model took the OTA's small-signal
+  gain A = gm/(g_out + g_sc) at five VE points between the two loads and integrated dVE/A. It
+  gave 0.377 mV/mA at fast, VIN 1.8 V against the transistors' 0.666 (43%), and was within 3 to
+  14% at the other four corners (`signoff sim signoff/ldo.toml model`, working copy, extracted
+  core). Cause: a copy of the model's regulator deck with the OTA's output current sensed
+  (fast, VIN 1.8 V) gave 15.39 uA at 0.5 mA and 13.13 uA at 5 mA, equal within 0.1 uA to the
+  pump deck's mean current at the same VE, so the pump was modelled right. The OTA's input in
+  the loop was 10.75 and 7.79 mV, while gm and the current at zero input predicted 9.33 and
+  7.28 mV: the OTA's transconductance falls by 12% across the 11 mV it needs at the light load.
+  A DC sweep of the OTA's input with its output held at each VE met the sensed currents at
+  10.75 and 7.74 mV. Fix: the model balances the OTA's swept DC transfer against the pump's mean
+  current at each load's VE; the small-signal gain stays for the spread and the noise.
+- **An open-loop block run of the OTA into the pump did not stand for the loop.** Symptom: with
+  the loop opened at VFB and the input ramped, VE lagged by about 1 us, and with the input held
+  at the loop's 10.76 mV VE settled at 1.41 V, not 1.63 V. Cause: on a held VOUT, C_c (100 pF)
+  and the 11.8 pF bypass load VE, a pole of about 1 us; with C_c tied to the OTA's output
+  instead, VE carried 12.6 pF where the loop gives it C_c against VOUT's 200 pF, and the larger
+  entry kicks took 3 to 4.5 uA more from VE and about 20 mV of offset. Fix: none kept; the model uses the
+  OTA and the pump separately, with VE held stiff through 100 ohm, which the loop resembles at
+  the pump's rate.
+- **A pump deck with one phase undriven.** Symptom: the model's pump deck needed a transient
+  start (singular matrix at VG) and delivered 3 mV of offset at fast, VIN 1.8 V, VE 1.67 V,
+  against 49 mV before. Cause: a copy of the phase sources had lost PH1_7's 200 ohm driver, so
+  slice 7 never sampled. Fix: the sources restored; the model bench now refuses any run whose
+  operating point fails or that starts from a transient.
