@@ -117,20 +117,29 @@ def run_written(directory, tag):
     return text
 
 
-def read_pass(path):
-    """Columns of wrdata: vsg, vsg, ipass, ipass. Returns (current, vsg) rising in vsg."""
+def read_columns(path, columns, least, what):
+    """Rows of a wrdata file as floats: each row must have exactly `columns` fields, and the
+    file at least `least` rows (`what` names the run in the error)."""
     rows = []
     with open(path) as handle:
         for line in handle:
             fields = line.split()
             if not fields:
                 continue
-            if len(fields) != 4:
-                raise BenchError(f"{path}: a row of {len(fields)} columns, not 4")
-            rows.append((float(fields[1]), float(fields[3])))
-    if len(rows) < 100:
-        raise BenchError(f"{path}: {len(rows)} rows, the sweep needs 100 or more")
-    rows.sort()
+            if len(fields) != columns:
+                raise BenchError(f"{path}: a row of {len(fields)} columns, not {columns}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise BenchError(f"{path}: unparsed row: {line.strip()}")
+    if len(rows) < least:
+        raise BenchError(f"{path}: {len(rows)} rows, {what} needs {least} or more")
+    return rows
+
+
+def read_pass(path):
+    """Columns of wrdata: vsg, vsg, ipass, ipass. Returns (current, vsg) rising in vsg."""
+    rows = sorted((row[1], row[3]) for row in read_columns(path, 4, 100, "the sweep"))
     vsg = [row[0] for row in rows]
     current = [row[1] for row in rows]
     # keep the part where the current rises strictly (leakage at the bottom is flat)
@@ -206,33 +215,13 @@ def header_temp(path):
 
 def read_step(path):
     """wrdata of the pump deck's v(vg) v(ve): (time, VG)."""
-    rows = []
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 4:
-                raise BenchError(f"{path}: a row of {len(fields)} columns, not 4")
-            rows.append((float(fields[0]), float(fields[1])))
-    if len(rows) < 1000:
-        raise BenchError(f"{path}: {len(rows)} rows, the pump run needs 1000 or more")
+    rows = read_columns(path, 4, 1000, "the pump run")
     return [row[0] for row in rows], [row[1] for row in rows]
 
 
 def read_sweep(path):
     """wrdata of the OTA's DC sweep: (input, output current), rising in input."""
-    rows = []
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 2:
-                raise BenchError(f"{path}: a row of {len(fields)} columns, not 2")
-            rows.append((float(fields[0]), float(fields[1])))
-    if len(rows) < 100:
-        raise BenchError(f"{path}: {len(rows)} rows, the sweep needs 100 or more")
+    rows = read_columns(path, 2, 100, "the sweep")
     return [row[0] for row in rows], [row[1] for row in rows]
 
 

@@ -356,6 +356,54 @@ chain's capacitance is read from the extracted netlist.
 | bootstrap capacitor | not budgeted | 128 fF against about 30 fF extracted on its nodes | 72 fF lost the gate drive at fs_cold, 1.1 V |
 | quiescent current | ≤ 300 uA | 143 uA (typical, 1.2 V) | 108 uA before the OTA's bias rose |
 
+## The model
+
+model/ldo_model.py predicts the regulator's DC figures from block runs at one corner, which the
+model bench (scripts/model_bench.py, `signoff sim signoff/ldo.toml model`) makes in its own run
+folder: the pass device's DC sweep, the pump at the two VE levels that the loads need, the OTA
+with its output held at each of those VE, the offset spread and the noise. The same bench runs
+the whole regulator from 0.5 to 5 mA, the transistors' figure the model is compared with.
+
+In DC the pass device sets VG for each load, and the pump's offset line V_OS = V0 + s·VE (from
+its two settled levels, s its loss) gives VE = (VIN − Vsg(I) − V0)/(1 + s). The pump takes a
+mean current I_sc(VE) = I_a + g_sc·(VE − VE_a) from VE, and the OTA, swept at that VE, must give
+exactly that: the input vd at which its output current meets I_sc is VOUT's error, and load
+regulation is |vd_l − vd_h|/(I_h − I_l). The small-signal gain A = gm/(g_out + g_sc) is the
+slope of the same balance. A linear model built on A read 43% low at fast, VIN 1.8 V, because
+the OTA's gm falls by 12% across the 11 mV its input needs there (doc/failures.md, the model).
+
+The offset spread comes from one operating point with 30 copies of the OTA (at both loads' VE)
+and of the reference, each its own mismatch draw under a fixed seed: the OTA's current at zero
+input over gm is its offset, and a shift of the reference's VAIN − VR moves VE by
+−ΔV_OS/(1 + s), which the input follows at 1/A. The noise is an estimate from .noise of the
+OTA (referred to its input) and of the reference, 10 Hz to 100 kHz, a band the loop copies to
+VOUT at a gain of one; the pump is clocked and ngspice has no periodic noise analysis, so the
+buckets' sampled kT/C is added by hand and the figure is an estimate, not a simulation of the
+running circuit.
+
+Figures from the model bench at every corner (`signoff sim signoff/ldo.toml model`, on the
+working copy of commit 6b3c208, extracted core for the transistors' figures; each corner at its
+own VIN):
+
+| corner | load regulation, model | transistors | difference | error at 0.5 / 5 mA, model | transistors | σ of the error | noise estimate |
+|---|---|---|---|---|---|---|---|
+| typical | 0.394 mV/mA | 0.390 mV/mA | 1.0% | 4.90 / 3.16 mV | 4.89 / 3.16 mV | 0.70 / 0.74 mV | 8.4 uV |
+| slow | 0.412 | 0.405 | 1.8% | 3.59 / 1.77 | 3.43 / 1.63 | 0.72 / 0.78 | 8.2 uV |
+| fast | 0.654 | 0.666 | 1.8% | 10.55 / 7.65 | 10.75 / 7.79 | 0.68 / 0.69 | 8.9 uV |
+| fs_cold | 0.477 | 0.481 | 0.8% | 5.48 / 3.37 | 5.47 / 3.34 | 0.68 / 0.72 | 8.2 uV |
+| sf_hot | 0.380 | 0.381 | 0.2% | 3.38 / 1.69 | 3.34 / 1.65 | 0.73 / 0.78 | 8.6 uV |
+
+The spread is the OTA's (σ 0.68 to 0.79 mV of input offset); the reference's VAIN − VR spreads
+by σ 3.4 to 3.8 mV, which the loop divides by A (110 to 170), so the model's yield inside
+±24 mV is 100% of its 30 samples at both loads and every corner. The noise is the OTA's own
+(8.2 to 8.9 uV rms); the reference's 48 to 53 uV reach VOUT divided by A as well.
+
+The pump's refresh lag: after a VE step, VG follows at once by the capacitive share f0 of its
+final step and the rest as each entering slice refreshes the offset, one slot (25 ns) at a time.
+The model bench reads both from the pump deck's VE step: f0 = 0.81 and τ = 162 to 168 ns
+(fs_cold, sf_hot), so the running pump passes VE to VG as (1 + s)(1 + jωf0τ)/(1 + jωτ), a lag of
+5 to 6 degrees from 1 to 2 MHz. The held pump passes f0·(1 + s), the α that held_alpha measures.
+
 ## Logic
 
 The phase generator is specified at transistor level, and it is judged by its own benches
