@@ -66,3 +66,38 @@ lock:
 
 clean:
 	rm -rf build
+
+# CURVES (datasheet plots)
+# Runs the benches behind the datasheet's curves at typical, 5 mA (benches/curves.toml, run
+# folders build/signoff/curves.sim.BENCH, each emptied by its next run) and draws
+# doc/img/{load_transient,line_transient,psrr,startup,ripple,loop_gain}.png with
+# scripts/curves.py from whatever runs of those benches are there. The 10 kHz supply-rejection
+# run takes about an hour of one core: `make curves CURVES_10K=1` adds it.
+CURVES_CONFIG = benches/curves.toml
+CURVES_RUN = signoff sim $(CURVES_CONFIG)
+
+.PHONY: curves
+curves: $(GDS)
+	$(CURVES_RUN) regulation --corner typical --samples 0 --at vdd=1.8
+	$(CURVES_RUN) startup --corner typical --samples 0 --at vdd=1.2 --at iload=5m
+	$(CURVES_RUN) pm --corner typical --samples 0 --at vdd=1.2
+	$(CURVES_RUN) line --corner typical --samples 0 --at vdd=1.2 --at iload=5m
+	$(CURVES_RUN) psrr --corner typical --samples 0 --at vdd=1.2,1.8 --at iload=5m
+	$(if $(CURVES_10K),$(CURVES_RUN) psrr_10k --corner typical --samples 0 --at vdd=1.2 --at iload=5m)
+	$(PYTHON) scripts/curves.py plots
+
+# RECORDS (make targets, not CI)
+# The steady bench over every locked corner, VIN, 0 and 70 C and load; the lowest VIN with and
+# without the pump; the 200-sample mismatch population. scripts/records.py writes the CSV and a
+# summary under doc/records/ and the plots under doc/img/; runs go to build/records/.
+RECORDS_JOBS = 4
+.PHONY: sweep baseline mc
+
+sweep: $(GDS)
+	$(PYTHON) scripts/records.py sweep -j $(RECORDS_JOBS)
+
+baseline: $(GDS)
+	$(PYTHON) scripts/records.py baseline -j $(RECORDS_JOBS)
+
+mc: $(GDS)
+	$(PYTHON) scripts/records.py mc --samples 200 -j $(RECORDS_JOBS)

@@ -20,6 +20,7 @@ Iprog vprog prog PWL(0 50u 4u 50u 4.1u 500u 7u 500u 7.1u 50u 10u 50u 10.1u 1.5m 
 .tran 1n 11.5u
 .control
 run
+wrdata regulation.txt v(vout) i(Vsense)
 let vsg = v(vin) - v(xldo.vg)
 meas tran vsg_max_v max vsg from=0.1u to=11.5u
 
@@ -60,6 +61,9 @@ echo "settle_us = $&settle_us"
 meas tran vmin_step min v(vout) from=4u to=6.2u
 let undershoot_mv = 1e3 * (v_light1 - vmin_step)
 echo "undershoot_mv = $&undershoot_mv"
+meas tran vmax_release max v(vout) from=7u to=9.2u
+let release_overshoot_mv = 1e3 * (vmax_release - v_heavy)
+echo "release_overshoot_mv = $&release_overshoot_mv"
 
 * enable overshoot above the regulated value
 meas tran vmax_en max v(vout) from=0.1u to=4u

@@ -20,6 +20,7 @@ Iprog vprog prog {iload/10}
 .tran 1n 6.6u
 .control
 run
+wrdata startup.txt v(vout)
 * last time outside 3 % of 0.8 V, from the enable edge at 100.5 ns
 let t = time
 let outside = (abs(v(vout) - 0.8) gt 24m) * (t ge 100.5n)

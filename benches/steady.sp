@@ -41,6 +41,7 @@ run
 * four whole pump cycles
 meas tran e_hi max v(vout) from=1.3u to=2.1u
 meas tran e_lo min v(vout) from=1.3u to=2.1u
+meas tran vout_avg avg v(vout) from=1.3u to=2.1u
 let vout_err_mv = 1e3 * max(abs(e_hi - 0.8), abs(e_lo - 0.8))
 echo "vout_err_mv = $&vout_err_mv"
 .endc
