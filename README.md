@@ -25,14 +25,15 @@ restores gate drive at low VIN. Every block is hand-written SPICE on sky130A tra
 Every figure below is from the extracted core (ldo_core drawn by layout/ldo_core.tcl, extracted
 by Magic with capacitance only; the OTA, the reference and the phase generator are schematics):
 the worst value over the locked corners and the VIN values each row names. The figures are from
-the clean-clone `.ci/run` on commit d27f545 (empty HOME, 8 cores, 62.8 minutes and 460
-CPU-minutes; doc/ci-time.md gives its time and why it is still over what a 2-core machine allows).
-It ended SIGNOFF OPEN on signoff/ldo.toml, whose one open item is model_load_regulation (the
-model bench did not exist on that commit), and SIGNOFF PASS on signoff/ldo_core.toml. In that run
-the drawn core is clean in DRC (the kit's KLayout deck and Magic's rules) and matches its
-schematic in LVS, and the three planted faults are caught. signoff's table marks the rows of
-ldo.toml 'met on the schematic', its words for a configuration of kind models; their decks
-simulate the extracted core.
+the clean-clone `.ci/run` on commit 7ddd90e (empty HOME, 8 cores, 104.2 minutes and 421.7
+CPU-minutes, with two record runs sharing the machine; doc/ci-time.md gives its time and why it
+is still over what a 2-core machine allows). It ended SIGNOFF PASS on signoff/ldo.toml and
+SIGNOFF PASS on signoff/ldo_core.toml. signoff/pending on that commit listed the mismatch record
+and the datasheet, both added since, and the extraction's missing well diodes, now a 'tool:'
+row. In that run the drawn core is clean in DRC (the kit's KLayout deck and Magic's rules) and
+matches its schematic in LVS, and the four planted faults are caught. signoff's table marks the
+rows of ldo.toml 'met on the schematic', its words for a configuration of kind models; their
+decks simulate the extracted core, and the model rows are the model's.
 
 | row | worst figure | where | limit | status |
 |---|---|---|---|---|
@@ -53,7 +54,7 @@ simulate the extracted core.
 | core_accuracy (ldo_core.toml, extracted item) | 11.5 mV | fast, 1.8 V, 0.5 mA | ≤ 24 mV | met |
 | low_vin_stretch (VIN 1.0 V, 2 mA) | 1.94 mV | slow, 0 C | ≤ 24 mV | met (stretch) |
 | ripple_stretch | 3.87 mV | typical, 1.8 V | ≤ 2 mV | missed at 5 of 10 points (stretch, gates nothing) |
-| model_load_regulation | none | | ≤ 25 % | open on that commit: no model bench |
+| model_load_regulation (model against transistors) | 1.81 % | slow, 1.1 V | ≤ 25 % | met; 0.20 % at best |
 
 Rows of the project's own configuration, on the same run:
 
@@ -74,6 +75,7 @@ Rows of the project's own configuration, on the same run:
 | short_gate_drive (VOUT held near 0 V) | 1.578 V | slow, 1.8 V | ≤ 1.8 V | met |
 | enable_overshoot | 12.1 mV | fast, 1.8 V | ≤ 24 mV | met; 9.0 mV at best |
 | reenable_overshoot (50 ns off at 0.5 mA) | 12.2 mV | fs_cold, 1.8 V | ≤ 24 mV | met; 3.7 mV at best |
+| model_accuracy (the model's VOUT error) | 10.6 mV | fast, 1.8 V | ≤ 24 mV | met; 3.4 mV at best; transistors 10.7 mV there |
 
 The schematic met every gating row before the core was drawn (clean-clone CI run on commit
 47e83ad), and the drawn core met them after the changes listed in doc/failures.md. The latest
@@ -114,6 +116,13 @@ and the kit's generators, and `make layout-png` redraws doc/ldo_core.png from it
 `make -j3 crossings` runs the block benches at the crossings outside the locked corners
 (benches/crossings.toml, doc/crossings.md).
 
+Records, too long for CI, each writing a CSV and a summary under doc/records/ (failures
+included) and its plots under doc/img/: `make sweep` (every corner × VIN 1.1, 1.2, 1.45 and
+1.8 V × 0 and 70 C × 0.5, 2 and 5 mA), `make baseline` (the lowest VIN with and without the
+pump), `make mc` (200 fixed-seed mismatch samples at slow, 0 C, 1.1 V, 5 mA and at fast, 70 C,
+1.8 V, 0.5 mA) and `make curves` (line and supply rejection, the datasheet's waveforms).
+doc/datasheet.md collects their figures with those of the last clean-clone CI run.
+
 ## Layout of the repository
 
 | path | content |
@@ -121,7 +130,8 @@ and the kit's generators, and `make layout-png` redraws doc/ldo_core.png from it
 | ip/ | one block a file, and the top `ldo` |
 | layout/ | the drawn core's Magic script and its picture script |
 | benches/ | ngspice decks, one a bench |
-| scripts/ | the loop-gain Fourier step, the reference's loop margins (Tian's injection) and the window table |
+| model/ | the Python model of the regulator (ldo_model.py) |
+| scripts/ | the model bench, the loop-gain Fourier step, the reference's loop margins (Tian's injection), the window table, the records, the curves and the datasheet's table |
 | signoff/ | the sign-off configurations (ldo: every row; ldo_core: the drawn core), the locked limits and the pending list |
 | tests/ | own tests, planted faults |
-| doc/ | design notes, design review, failures, crossings, window sizing, CI time, the core's picture |
+| doc/ | datasheet, design notes, design review, failures, crossings, window sizing, CI time, the core's picture; records/ (make targets' results), img/ (the datasheet's curves) |

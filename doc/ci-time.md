@@ -298,3 +298,41 @@ are the device count and the timepoints: the pass device's 208 extracted fingers
 quarter of the device evaluations, and the phase generator's 300 transistors set most of the
 timepoints at every clock edge. Both change the circuit or its layout and every figure; neither
 was tried in this step.
+
+### The model bench and the run on 7ddd90e
+
+The model bench (`model`, scripts/model_bench.py) adds, at each of the five corners, one run of
+the whole regulator (4.2 us), one of the pump alone (4 us), the OTA's two operating points and
+DC sweeps, one operating point with 30 mismatch copies of the OTA and the reference (about 70 s
+of one core, most of it the mismatch parameters), and one .noise: 21.7 CPU-minutes for the five
+corners, measured by `time` for `signoff sim signoff/ldo.toml model -j 3` on a machine running
+three other simulations. Its planted fault (ota_tail_ratio) reruns the row model_accuracy, and
+so the whole bench, at every corner, one corner after another, as signoff runs each fault's
+corners: about 22 more CPU-minutes and about 25 minutes of wall time at the end of the run.
+
+The clean-clone `.ci/run` on commit 7ddd90e (empty HOME, `nproc` 8) shared the machine for its
+first 100 minutes with two 200-sample mismatch records (`make mc`'s two conditions, seven
+single-threaded runs at nice 5), so its wall time and run minutes are not those of an idle
+machine: 104.2 minutes of wall time and 421.7 CPU-minutes (25154 s user and 150 s system time of the
+whole run, `/usr/bin/time -v`), rc 0, SIGNOFF PASS on both configurations. The CPU figure is
+below the 460 of d27f545 although the run did more; the difference was not looked into. Run minutes by bench, each run's folder from its
+deck to its last log line, inflated by the sharing:
+
+| bench | runs | run minutes, d27f545 (idle) | run minutes, 7ddd90e (shared) |
+|---|---|---|---|
+| steady | 62 | 134.4 | 178.0 |
+| regulation | 11 | 102.1 | 150.4 |
+| pm | 10 | 57.8 | 117.5 |
+| model, and its fault | 5 + 5 | none | 78.2 |
+| reenable | 10 | 66.1 | 68.1 |
+| overload | 5 | 28.2 | 32.7 |
+| ota_gain | 7 | 11.6 | 29.4 |
+| pump | 10 | 7.3 | 22.2 |
+| startup, iq | 3 | 9.1 | 21.4 |
+| phase_gen, phase_gen_illegal | 20 | 7.9 | 22.5 |
+| ota_startup, ref_startup, ref_stability | 40 | 0.4 | 2.5 |
+
+**Not met: 421.7 CPU-minutes against the 240 that a 2-core build machine allows within CI's
+120 minutes.** The model bench and its fault add about 44 CPU-minutes to the 460 of the run on
+d27f545. A cheaper fault is within reach: the row model_accuracy binds at fast, and a row held
+at that corner alone would rerun one model bench, not five; it was not changed in this run.

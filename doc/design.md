@@ -381,9 +381,9 @@ VOUT at a gain of one; the pump is clocked and ngspice has no periodic noise ana
 buckets' sampled kT/C is added by hand and the figure is an estimate, not a simulation of the
 running circuit.
 
-Figures from the model bench at every corner (`signoff sim signoff/ldo.toml model`, on the
-working copy of commit 6b3c208, extracted core for the transistors' figures; each corner at its
-own VIN):
+Figures from the model bench at every corner (the clean-clone `.ci/run` on commit 7ddd90e, the
+same to every digit as `signoff sim signoff/ldo.toml model` on the working copy of commit
+6b3c208; extracted core for the transistors' figures; each corner at its own VIN):
 
 | corner | load regulation, model | transistors | difference | error at 0.5 / 5 mA, model | transistors | σ of the error | noise estimate |
 |---|---|---|---|---|---|---|---|
@@ -400,9 +400,31 @@ by σ 3.4 to 3.8 mV, which the loop divides by A (110 to 170), so the model's yi
 
 The pump's refresh lag: after a VE step, VG follows at once by the capacitive share f0 of its
 final step and the rest as each entering slice refreshes the offset, one slot (25 ns) at a time.
-The model bench reads both from the pump deck's VE step: f0 = 0.81 and τ = 162 to 168 ns
-(fs_cold, sf_hot), so the running pump passes VE to VG as (1 + s)(1 + jωf0τ)/(1 + jωτ), a lag of
-5 to 6 degrees from 1 to 2 MHz. The held pump passes f0·(1 + s), the α that held_alpha measures.
+The model bench reads both from the pump deck's VE step: f0 = 0.81 to 0.86 and τ = 157 to
+179 ns over the corners, so the running pump passes VE to VG as (1 + s)(1 + jωf0τ)/(1 + jωτ),
+a lag of 3.5 to 5.2 degrees at 2 MHz. The held pump passes f0·(1 + s) at every frequency, the α
+that held_alpha measures (0.79 to 0.84), so the running loop has the held loop's gain at its
+crossover and that lag on top. Taken at the held loop's crossover (pm bench, same CI run), the
+running loop's margin is estimated at the held margin less 3.0 to 5.5 degrees:
+
+| corner, VIN | held pm, 0.5 mA | crossover | running pm, estimate | held pm, 5 mA | running pm, estimate |
+|---|---|---|---|---|---|
+| typical, 1.1 V | 64.3° | 1.85 MHz | 59.7° | 87.9° | 83.3° |
+| typical, 1.8 V | 57.2° | 2.40 MHz | 53.2° | 86.9° | 83.5° |
+| slow, 1.1 V | 70.0° | 1.48 MHz | 66.0° | 90.0° | 86.1° |
+| slow, 1.8 V | 65.4° | 2.05 MHz | 62.0° | 90.9° | 87.9° |
+| fast, 1.1 V | 57.6° | 2.18 MHz | 52.8° | 85.6° | 80.7° |
+| fast, 1.8 V | 51.9° | 2.63 MHz | 47.6° | 83.6° | 80.0° |
+| fs_cold, 1.1 V | 68.6° | 1.52 MHz | 63.1° | 89.6° | 84.1° |
+| fs_cold, 1.8 V | 64.0° | 2.03 MHz | 59.2° | 89.9° | 85.7° |
+| sf_hot, 1.1 V | 57.1° | 2.32 MHz | 52.4° | 85.6° | 80.9° |
+| sf_hot, 1.8 V | 49.6° | 2.91 MHz | 45.5° | 83.5° | 80.0° |
+
+The refresh figures are the model bench's at each corner's own VIN, used at both ends of VIN;
+the crossover's small rise from the running loop's extra gain below it (0.2 dB at 3 MHz) is left
+out. At sf_hot, VIN 1.8 V, 0.5 mA the running margin is estimated at 45.5°, within half a degree
+of the held rows' 45°. These are estimates from the model: the specification's margin rows are
+taken with the pump held, where the loop is linear and can be measured.
 
 ## Logic
 
