@@ -389,6 +389,17 @@ def plots(csv_path, run):
             hi.append(max(v) if v else math.nan)
         return lo, hi
 
+    def finish(xlabel, title, name, what):
+        ax.set_xlabel(xlabel)
+        ax.set_ylabel("VOUT, mean over 1.3-2.1 us (mV)")
+        ax.set_title(title, fontsize=9)
+        ax.text(0.01, 0.01, note, transform=ax.transAxes, fontsize=6, color="0.4")
+        ax.legend(fontsize=6, ncol=2)
+        ax.grid(alpha=0.3)
+        fig.tight_layout()
+        _save(fig, IMG / name, what)
+        plt.close(fig)
+
     # VOUT against load
     fig, ax = plt.subplots(figsize=(6.4, 4.0))
     loads = sorted({spice_number(r["iload"]) for r in rows})
@@ -406,15 +417,9 @@ def plots(csv_path, run):
         hi.append(max(v))
     ax.fill_between([x * 1e3 for x in loads], [v * 1e3 for v in lo], [v * 1e3 for v in hi],
                     color="0.5", alpha=0.2, lw=0, label="every corner, VIN, 0 and 70 C")
-    ax.set_xlabel("load (mA)")
-    ax.set_ylabel("VOUT, mean over 1.3-2.1 us (mV)")
-    ax.set_title("VOUT against load: typical corner (lines), every run of the sweep (band)", fontsize=9)
-    ax.text(0.01, 0.01, note, transform=ax.transAxes, fontsize=6, color="0.4")
-    ax.legend(fontsize=6, ncol=2)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    _save(fig, IMG / "vout_vs_load.png", "VOUT against load from doc/records/sweep.csv")
-    plt.close(fig)
+    finish("load (mA)",
+           "VOUT against load: typical corner (lines), every run of the sweep (band)",
+           "vout_vs_load.png", "VOUT against load from doc/records/sweep.csv")
 
     # VOUT against VIN
     fig, ax = plt.subplots(figsize=(6.4, 4.0))
@@ -431,15 +436,8 @@ def plots(csv_path, run):
         lo, hi = band("vdd", vins, "iload", iload)
         ax.fill_between(vins, [v * 1e3 for v in lo], [v * 1e3 for v in hi], color=lcol[iload],
                         alpha=0.08, lw=0)
-    ax.set_xlabel("VIN (V)")
-    ax.set_ylabel("VOUT, mean over 1.3-2.1 us (mV)")
-    ax.set_title("VOUT against VIN: typical (lines), every corner at 0 and 70 C (bands)", fontsize=9)
-    ax.text(0.01, 0.01, note, transform=ax.transAxes, fontsize=6, color="0.4")
-    ax.legend(fontsize=6, ncol=2)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    _save(fig, IMG / "vout_vs_vin.png", "VOUT against VIN from doc/records/sweep.csv")
-    plt.close(fig)
+    finish("VIN (V)", "VOUT against VIN: typical (lines), every corner at 0 and 70 C (bands)",
+           "vout_vs_vin.png", "VOUT against VIN from doc/records/sweep.csv")
 
 
 def cmd_plots(args):

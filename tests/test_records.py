@@ -82,6 +82,14 @@ def test_spice_number():
         records.spice_number("5mA")
 
 
+def run_folder(out, name, log):
+    """A run folder of the steady bench under a signoff --out folder, with its run.log."""
+    folder = out / "spec" / "steady" / name
+    folder.mkdir(parents=True)
+    if log is not None:
+        (folder / "run.log").write_text(log)
+
+
 def test_folder_name():
     key = records.parse_folder_name("fs_cold_iload_0.5m_temp_70.0_vdd_1.45_sample_3")
     assert key == {"corner": "fs_cold", "iload": pytest.approx(0.0005), "temp": 70.0,
@@ -93,13 +101,8 @@ def test_folder_name():
 
 
 def test_sweep_rows_mark_missing_and_garbled_runs_failed(tmp_path):
-    base = tmp_path / "spec" / "steady"
-    good = base / "typical_iload_0.5m_temp_0.0_vdd_1.1"
-    good.mkdir(parents=True)
-    (good / "run.log").write_text(RUN_LOG)
-    garbled = base / "slow_iload_5m_temp_70.0_vdd_1.8"
-    garbled.mkdir()
-    (garbled / "run.log").write_text(RUN_LOG.replace("7.915197e-01", "7.91x"))
+    run_folder(tmp_path, "typical_iload_0.5m_temp_0.0_vdd_1.1", RUN_LOG)
+    run_folder(tmp_path, "slow_iload_5m_temp_70.0_vdd_1.8", RUN_LOG.replace("7.915197e-01", "7.91x"))
     rows = records.sweep_rows(tmp_path)
     assert len(rows) == 5 * 4 * 2 * 3  # every crossing, failed ones kept
     by = {tuple(r[:4]): r for r in rows}
@@ -151,14 +154,9 @@ def test_read_csv_garbled_fails(tmp_path):
 
 
 def test_mc_rows_keep_failed_and_stopped_samples(tmp_path):
-    base = tmp_path / "spec" / "steady"
-    one = base / "slow_iload_5m_temp_0.0_vdd_1.1_sample_1"
-    one.mkdir(parents=True)
-    (one / "run.log").write_text(RUN_LOG)
-    (base / "slow_iload_5m_temp_0.0_vdd_1.1_sample_2").mkdir()  # in flight, no run.log yet
-    nominal = base / "slow_iload_5m_temp_0.0_vdd_1.1"
-    nominal.mkdir()
-    (nominal / "run.log").write_text(RUN_LOG)
+    run_folder(tmp_path, "slow_iload_5m_temp_0.0_vdd_1.1_sample_1", RUN_LOG)
+    run_folder(tmp_path, "slow_iload_5m_temp_0.0_vdd_1.1_sample_2", None)  # in flight, no run.log yet
+    run_folder(tmp_path, "slow_iload_5m_temp_0.0_vdd_1.1", RUN_LOG)
     rows, not_started = records.mc_rows("c", "slow", "1.1", "0", "5m", tmp_path, 5, stopped=True)
     assert not_started == 3
     assert [r[1] for r in rows] == [1, 2]  # the nominal run is no sample
