@@ -20,7 +20,8 @@ Rhold hold_s hold 1k
 
 * LINE STEP: IN SERIES AFTER THE HARNESS'S SOURCE RESISTANCE, 1 US EDGES
 * VIN = {vdd} + the step, which goes to the other end of 1.2 to 1.8 V: at vdd 1.2 up to 1.8 V
-* and back, at vdd 1.8 down to 1.2 V and back.
+* and back, at vdd 1.8 down to 1.2 V and back. Run it at vdd 1.2 or 1.8 only (make curves does):
+* at a corner's own 1.1 V the step would take VIN to 1.9 V, beyond the specification's range.
 * Settled windows of whole pump cycles (200 ns each): 1.3 to 1.7 us before the first edge, then
 * 3.7 to 4.5 us and 6.5 to 7.3 us, each from 1 us after the edge before it (at typical, 5 mA and
 * VIN 1.2 V the cycle means from 3.4 us on were within the 1 mV that runs at VIN 1.8 V scatter by).

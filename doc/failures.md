@@ -614,3 +614,18 @@ and phase generator.
   against 49 mV before. Cause: a copy of the phase sources had lost PH1_7's 200 ohm driver, so
   slice 7 never sampled. Fix: the sources restored; the model bench now refuses any run whose
   operating point fails or that starts from a transient.
+- **A line deck that held EN while VIN stepped.** Symptom: from VIN 1.2 to 1.8 V the first
+  line deck read 20.3 mV/V, and VOUT settled at 0.8153 V, 8.6 mV above the 0.8067 V that the
+  regulation bench gives at VIN 1.8 V (typical, 5 mA). Cause: the OTA is biased from EN, and EN
+  stayed at 1.2 V while VIN went to 1.8 V, a state no other bench and no chip with EN at VIN's
+  level has. Fix: in benches/line.sp EN steps with VIN and the clock is buffered on the stepped
+  VIN; the deck reads 5.9 mV/V there (doc/records/curves.md).
+- **A planted fault that stopped the regulator instead of moving the model.** Symptom: the
+  first choice of the second circuit fault, the OTA's tail at W 32 (ratio 6.4 for 64), left the
+  OTA's largest output current at 5 to 6 uA at fast, VIN 1.8 V, below the 15 uA that the pump
+  takes from VE there, so the model's balance had no solution and its bench could only fail
+  (DC sweeps of the OTA alone, fast corner, outside CI). Fix: W 120 (ratio 24), at which the OTA
+  still meets the pump's current and the model's error at fast reads 32.9 mV against the
+  transistors' 33.4 mV (the fault's run at fast, `signoff sim signoff/ldo.toml model` in a
+  patched copy).
+
