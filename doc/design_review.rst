@@ -280,3 +280,10 @@ clean-clone CI run on commit 47e83ad (schematic).
        regulation 102, reenable 66, pm 58); the steady window's figures equal those of the later
        window within −0.04 to +0.58 mV a run (``signoff sim`` of the bench with both windows on
        commit bb6836a)
+   * - E9
+     - Documents gave the specification's offset law as delivered; the datasheet printed the
+       transistors' mismatch table as the model's.
+     - medium
+     - stated as delivered; model's own figures
+     - reading the documents
+     - pump bench 56f64dd: +35 to +48 mV at VIN 1.8 V

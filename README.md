@@ -1,9 +1,13 @@
 # cueshift-ldo
 
 cueshift-ldo is an analog LDO hard macro for the digital core rails of a SKY130 chip. It holds
-0.8 V at 0.5 to 5 mA from VIN 1.1 to 1.8 V, 0 to 70 C. A switched-capacitor offset
-V_OS = A·(VIN − 1.8 V) sits between the error amplifier and the pfet_01v8_lvt pass gate and
-restores gate drive at low VIN. Every block is hand-written SPICE on sky130A transistors.
+0.8 V at 0.5 to 5 mA from VIN 1.1 to 1.8 V, 0 to 70 C. A switched-capacitor offset pump sits
+between the error amplifier (output VE) and the pfet_01v8_lvt pass gate. It delivers
+V_OS ≈ A·(VIN − 1.8 V) + k·VIN − 0.035·(VE − VR) (A = 0.075, k = 0.054, VR = 1.8·A), not the
+specification's A·(VIN − 1.8 V): +35 to +48 mV at VIN 1.8 V with VE at 1.7 V (every corner) and
+−0.2 mV at VIN 1.1 V with VE at its 0.2 V floor (slow), so it restores no gate drive at the low
+end (pump bench, extracted core, commit 56f64dd; doc/design.md). Every block is hand-written
+SPICE on sky130A transistors.
 
 ```
  VREF 0.8 V ─►(−)┐              VR = 1.8·A         VAIN = (A + k)·VIN

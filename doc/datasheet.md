@@ -2,11 +2,15 @@
 
 cueshift-ldo is an analog low-dropout regulator, a hard macro for the digital core rails of a
 SKY130 chip. It holds 0.8 V at 0.5 to 5 mA from VIN 1.1 to 1.8 V, 0 to 70 C, against an external
-0.8 V reference. A switched-capacitor offset between the error amplifier and the pfet_01v8_lvt
-pass gate, V_OS ≈ A·(VIN − 1.8 V) with A = 0.075, restores gate drive as VIN falls and is zero at
-the 1.8 V top. The amplifier, the offset reference and its start-up, the eight-phase offset pump,
-the non-overlap phase generator and the pass device are transistor-level SPICE on sky130A; the
-pump and the pass device are one drawn core (ldo_core).
+0.8 V reference. A switched-capacitor offset pump sits between the error amplifier (output VE)
+and the pfet_01v8_lvt pass gate. It delivers V_OS ≈ A·(VIN − 1.8 V) + k·VIN − 0.035·(VE − VR)
+(A = 0.075, k = 0.054, VR = 1.8·A), not the specification's A·(VIN − 1.8 V): +35 to +48 mV at
+VIN 1.8 V with VE at 1.7 V (every corner) and −0.2 mV at VIN 1.1 V with VE at its 0.2 V floor
+(slow), so it restores no gate drive at the low end (**extracted** core, pump bench, commit
+56f64dd; doc/design.md and "What the offset buys" below). The amplifier, the offset reference
+and its start-up, the eight-phase offset pump, the non-overlap phase generator and the pass
+device are transistor-level SPICE on sky130A; the pump and the pass device are one drawn core
+(ldo_core).
 
 Every figure names its source: **extracted** (the regulator with ldo_core drawn and extracted,
 the other blocks schematics), **schematic** (a block bench on schematics) or **model**
@@ -153,21 +157,24 @@ accuracy row bounds, includes the ripple (doc/records/mc.md, `make mc`).
 
 ![mismatch histogram](img/mc_hist.png)
 
-The model predicts the same population from one operating point of 30 copies of the OTA and the
-reference (**model**, `signoff sim signoff/ldo.toml model`):
+The model (**model**, `signoff sim signoff/ldo.toml model`) samples only the OTA and the
+reference: 30 fixed-seed mismatch copies of each at one operating point per load. Its printed
+figures at the same two conditions, from the clean-clone `.ci/run` on commit 7ddd90e
+(doc/design.md, the model):
 
-MODEL_| condition | samples | within ±24 mV | mean error | σ | worst peak error |
-|---|---|---|---|---|---|
-| slow, 0 C, VIN 1.1 V, 5 mA | 200 | 200 (100%) | +1.94 mV | 0.84 mV | 7.5 mV (sample 44) |
-| fast, 70 C, VIN 1.8 V, 0.5 mA | 200 | 200 (100%) | +10.4 mV | 1.12 mV | 15.1 mV (sample 61) |
+| condition | samples | within ±24 mV | error at the nominal point | σ |
+|---|---|---|---|---|
+| slow, 0 C, VIN 1.1 V, 5 mA | 30 | 30 (100%) | +1.77 mV | 0.78 mV |
+| fast, 70 C, VIN 1.8 V, 0.5 mA | 30 | 30 (100%) | +10.55 mV | 0.68 mV |
 
-The mean error is VOUT's mean over four pump cycles less 0.8 V; the peak error, which the
-accuracy row bounds, includes the ripple (doc/records/mc.md, `make mc`).
+The model also prints its samples' mean error; that run's mean is not recorded, so the error
+column is the model's nominal point.
 
 The model's spread is the OTA's input offset alone, with the reference's divided by the loop's
-gain; the transistors' population also carries the mismatch of the pump, the pass device and
-the phase generator, which the model leaves out, and the ripple, which the error's peak
-includes and the model's cycle mean does not. Records: doc/records/mc.md.
+gain, so its σ is below the transistors' 0.84 and 1.12 mV. The transistors' population also
+carries the mismatch of the pump, the pass device and the phase generator, which the model
+leaves out, and the ripple, which the error's peak includes and the model's cycle mean does
+not. Records: doc/records/mc.md.
 
 ## Noise
 
@@ -230,5 +237,5 @@ switched-capacitor pump between the error amplifier and an lvt pass device. That
 | phases | 32 interleaved | 8, four slices in transfer at any time | ripple at 5 mA is 3.9 mV at worst (specification 5 mV; clean-clone CI run on 7ddd90e, extracted) with 8; 32 slices would quadruple the buckets' area (each slice holds two 3 pF buckets) |
 | threshold source | V_TN of a 2.5 V I/O NMOS, about 0.5 V, the offset's constant term | a fraction of an nfet_01v8 threshold, VR = 1.8·A = 0.135 V, with its own start-up and ready timer | the law's constant term is A·1.8 V here, far below a whole threshold, and the 1.8 V device tracks the pass device's and the OTA's thresholds over the corners |
 | transfer path | four buckets in series, A charged to V_E in Φ1 | two buckets a slice, VE not sampled but in the transfer path: VG = VE − VR + VAIN | one bucket and one switch fewer a slice; VE reaches VG through the series buckets at once, so holding the pump in transfer leaves a linear loop whose gain can be measured |
-| A | 0.5, V_OS = 0.5 − 0.5·VDD, zero at a 1.0 V top | 0.075, V_OS = A·(VIN − 1.8 V), zero at the 1.8 V top; VAIN = (A + k)·VIN with k = 0.054 for the pump's loss at the top of VE | re-derived for a 1.8 V top from the pass device's window: the largest A whose margins at VIN 1.1 V are all 25 mV or more (turn-down at light load at fast, drive at 5 mA at slow); doc/design.md, choice of A |
-| amplifier | self-biased folded cascode, subthreshold | self-biased recycling current-mirror OTA, NMOS input split 3:1 | at VIN 1.8 V the offset is zero and VE sits 0.14 V below VIN at fast, 70 C, 0.5 mA, where a cascoded output had lost its gain (doc/design.md, deviations) |
+| A | 0.5, V_OS = 0.5 − 0.5·VDD, zero at a 1.0 V top | 0.075, law V_OS = A·(VIN − 1.8 V); delivered +35 to +48 mV at the 1.8 V top (VE at 1.7 V); VAIN = (A + k)·VIN with k = 0.054 for the pump's loss at the top of VE | re-derived for a 1.8 V top from the pass device's window: the largest A whose margins at VIN 1.1 V are all 25 mV or more (turn-down at light load at fast, drive at 5 mA at slow); doc/design.md, choice of A |
+| amplifier | self-biased folded cascode, subthreshold | self-biased recycling current-mirror OTA, NMOS input split 3:1 | at VIN 1.8 V VE sits 0.14 V below VIN at fast, 70 C, 0.5 mA, where a cascoded output had lost its gain (doc/design.md, deviations) |

@@ -4,9 +4,9 @@ cueshift-ldo regulates 0.8 V for a SKY130 digital core rail at 0.5 to 5 mA from 
 0 to 70 C. The error amplifier (`ota`, a self-biased recycling current-mirror OTA) drives VE. The offset pump (subcircuits `pump_slice` and `pump_bsw` in `ldo_core`) carries VE to the
 pass gate VG through series buckets that hold −VR and +VAIN, so VG = VE + VAIN − VR less the
 pump's loss. VR = 1.8·A and VAIN = (A + k)·VIN, where k·VIN stands for the pump's loss at the
-top of VE's range (k = 0.054 on the drawn core), so the delivered offset approaches
-V_OS = A·(VIN − 1.8 V) where the light-load rows bind; how far it departs from that law
-elsewhere is in the pump's loss and the offset at the low end below. The offset
+top of VE's range (k = 0.054 on the drawn core), so the delivered offset is
+V_OS ≈ A·(VIN − 1.8 V) + k·VIN − 0.035·(VE − VR), not the specification's A·(VIN − 1.8 V);
+its figures are in the pump's loss and the offset at the low end below. The offset
 reference (`offset_ref`) makes VR from an nfet_01v8 threshold and VAIN from a poly divider. The phase generator (`phase_gen`)
 turns the 40 MHz clock into eight sample/transfer phase pairs. The pass device (XMP in `ldo_core`) is a
 pfet_01v8_lvt at L = 0.35 um. The technique follows "A Smart-Offset Analog LDO with 0.3V Minimum
@@ -439,7 +439,7 @@ come with the trim of the offset slope, which is the first digital block.
 |---|---|---|---|
 | bucket bottom plates | third transfer switch between C and B | shared bottom node M | one switch fewer per slice, no extra p-well |
 | OTA C_c | ≈ 30 pF | 100 pF (34 MIM of 38 um) in series with 300 ohm, which 30 pF bypasses above 18 MHz | gm of 1.5 to 2.2 mS (ota_gain bench, slow to fast, at 1.5 times the first bias) cuts the switched-load error g_sc·(VE − VR)/gm; 100 pF keeps the enable ramp within the start-up row; the resistor's zero holds the held-loop margin at VIN 1.8 V, and the bypass keeps VE held against the pump's entry kicks |
-| OTA topology | self-biased folded cascode, NMOS input | self-biased recycling current-mirror OTA: NMOS pair split 3:1, PMOS diodes at the folding nodes, one lvt PMOS pull-up with a mirrored NMOS pull-down, no cascode in the signal path | at VIN 1.8 V the offset is zero, so at fast, 70 C, 0.5 mA VE sits at the pass gate's light-load voltage, 1.661 V in the loop, 0.14 V below VIN (a copy of the steady deck on commit a67b418, extracted core). A cascoded output stack has lost its gain there: the folded cascode's loaded gain was 24 to 71 V/V at VIN − 0.3 V, and a plain folded cascode reached gm 0.39 mS at 66 uA (doc/failures.md; single-bench runs on the schematic, not kept). The single-PMOS pull-up stays linear to VIN − 0.1 V, and the recycling pair gives 1.45 times the transconductance for the same current |
+| OTA topology | self-biased folded cascode, NMOS input | self-biased recycling current-mirror OTA: NMOS pair split 3:1, PMOS diodes at the folding nodes, one lvt PMOS pull-up with a mirrored NMOS pull-down, no cascode in the signal path | at VIN 1.8 V, fast, 70 C, 0.5 mA VE sits at 1.661 V in the loop, 0.14 V below VIN (a copy of the steady deck on commit a67b418, extracted core). A cascoded output stack has lost its gain there: the folded cascode's loaded gain was 24 to 71 V/V at VIN − 0.3 V, and a plain folded cascode reached gm 0.39 mS at 66 uA (doc/failures.md; single-bench runs on the schematic, not kept). The single-PMOS pull-up stays linear to VIN − 0.1 V, and the recycling pair gives 1.45 times the transconductance for the same current |
 | OTA high clamp | VIN − 0.1 V | none | a clamp that holds the overload leaks enough at VIN − 0.1 V to cost the gain there; the pump carries VE to VG below VIN |
 | A | 0.17 to 0.2 | 0.075 (VR 0.135 V), divider ratio 0.129 | window rule above; the divider carries the drawn pump's loss at the top of VE, 0.054·VIN |
 | pass W | ≈ 1200 um | 1040 um in 208 fingers | the light-load turn-down at fast binds (window above), and a smaller device lifts Vsg there |
