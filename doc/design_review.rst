@@ -284,6 +284,6 @@ clean-clone CI run on commit 47e83ad (schematic).
      - Documents gave the specification's offset law as delivered; the datasheet printed the
        transistors' mismatch table as the model's.
      - medium
-     - stated as delivered; model's own figures
+     - delivered law; model's own figures
      - reading the documents
-     - pump bench 56f64dd: +35 to +48 mV at VIN 1.8 V
+     - extracted pump bench, 56f64dd: +35 to +48 mV at VIN 1.8 V

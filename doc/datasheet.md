@@ -237,5 +237,5 @@ switched-capacitor pump between the error amplifier and an lvt pass device. That
 | phases | 32 interleaved | 8, four slices in transfer at any time | ripple at 5 mA is 3.9 mV at worst (specification 5 mV; clean-clone CI run on 7ddd90e, extracted) with 8; 32 slices would quadruple the buckets' area (each slice holds two 3 pF buckets) |
 | threshold source | V_TN of a 2.5 V I/O NMOS, about 0.5 V, the offset's constant term | a fraction of an nfet_01v8 threshold, VR = 1.8·A = 0.135 V, with its own start-up and ready timer | the law's constant term is A·1.8 V here, far below a whole threshold, and the 1.8 V device tracks the pass device's and the OTA's thresholds over the corners |
 | transfer path | four buckets in series, A charged to V_E in Φ1 | two buckets a slice, VE not sampled but in the transfer path: VG = VE − VR + VAIN | one bucket and one switch fewer a slice; VE reaches VG through the series buckets at once, so holding the pump in transfer leaves a linear loop whose gain can be measured |
-| A | 0.5, V_OS = 0.5 − 0.5·VDD, zero at a 1.0 V top | 0.075, law V_OS = A·(VIN − 1.8 V); delivered +35 to +48 mV at the 1.8 V top (VE at 1.7 V); VAIN = (A + k)·VIN with k = 0.054 for the pump's loss at the top of VE | re-derived for a 1.8 V top from the pass device's window: the largest A whose margins at VIN 1.1 V are all 25 mV or more (turn-down at light load at fast, drive at 5 mA at slow); doc/design.md, choice of A |
+| A | 0.5, V_OS = 0.5 − 0.5·VDD, zero at a 1.0 V top | 0.075, law V_OS = A·(VIN − 1.8 V); delivered +35 to +48 mV at the 1.8 V top (VE at 1.7 V; pump bench, **extracted**, commit 56f64dd); VAIN = (A + k)·VIN with k = 0.054 for the pump's loss at the top of VE | re-derived for a 1.8 V top from the pass device's window: the largest A whose margins at VIN 1.1 V are all 25 mV or more (turn-down at light load at fast, drive at 5 mA at slow); doc/design.md, choice of A |
 | amplifier | self-biased folded cascode, subthreshold | self-biased recycling current-mirror OTA, NMOS input split 3:1 | at VIN 1.8 V VE sits 0.14 V below VIN at fast, 70 C, 0.5 mA, where a cascoded output had lost its gain (doc/design.md, deviations) |
