@@ -336,3 +336,18 @@ deck to its last log line, inflated by the sharing:
 120 minutes.** The model bench and its fault add about 44 CPU-minutes to the 460 of the run on
 d27f545. A cheaper fault is within reach: the row model_accuracy binds at fast, and a row held
 at that corner alone would rerun one model bench, not five; it was not changed in this run.
+
+### The run on 403a485
+
+The clean-clone `.ci/run` on commit 403a485 (a change to documents alone; empty HOME, `nproc` 8,
+no other simulation on the machine) took 123.9 minutes of wall time and 779.3 CPU-minutes
+(46542 s user and 216 s system time, the shell's `time` over the whole run), rc 0, SIGNOFF PASS
+on both configurations. signoff printed 5333 s for the regulator's spec rows and 1697 s for its
+faults, and 376 s for ldo_core's spec rows. The run folders were not kept, so there is no
+per-bench split for this run.
+
+**Not met: 779.3 CPU-minutes against 240, and 123.9 minutes of wall time on 8 cores against
+CI's 120.** The figure is nearly twice the 421.7 recorded for 7ddd90e, whose circuit and
+configurations are the same as 403a485's; the two were measured by different timers
+(`/usr/bin/time -v` there, the shell's `time` here), and why they differ was not looked into.
+Until it is, 779.3 is the figure to plan against.
