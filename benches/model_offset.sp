@@ -24,6 +24,9 @@ Xr@K@ vin 0 en vr@K@ vain@K@ rdy@K@ offset_ref
 Cr@K@ vr@K@ 0 20f $ wire load est., reference to pump
 Ca@K@ vain@K@ 0 20f $ wire load est., reference to pump
 * END COPY
+* KLU, ngspice's sparse solver: 30 copies make a large, sparse matrix; the same printed values
+* as the default solver at typical, in half the time
+.options klu
 .control
 op
 * COPY

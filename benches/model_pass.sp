@@ -6,7 +6,7 @@ Vg vg_s 0 {vdd}
 Rg vg_s vg 1k
 Vout vout_s 0 0.8
 Vm vout vout_s 0
-XMP vout vg vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1040 nf=208 ad=150.8 pd=1100.16 as=152.25 ps=1110.74
+XMP vout vg vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1040 nf=52 ad=150.8 pd=1055.08 as=156.6 ps=1095.66
 .control
 * VG from VSS to the top of any VIN: the model keeps the part where the current rises
 dc Vg 0 1.8 2m

@@ -104,12 +104,16 @@ XCD6 VE VOUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 XCD7 VE VOUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 
 * PASS DEVICE
-* 208 fingers of 5 um (W 1040 um): at VIN 1.1 V, 5 mA, 0 C the gate needs 0.72 V at slow
+* 52 fingers of 20 um (W 1040 um): at VIN 1.1 V, 5 mA, 0 C the gate needs 0.72 V at slow
 * and 0.49 V at fs_cold, which the offset covers; at fast, 70 C, 0.5 mA it still needs
 * 0.12 V of Vsg, so VE can turn it down from below its top at VIN - 0.1 V
 * L 0.35 um: shortest lvt length, least gate charge for the pump
-* one row; every diffusion stripe 0.29 um wide as drawn: drain in 104, source in 105 (2 at the ends)
+* 20 um fingers, not more of 5 um: every finger is a device of its own in the extracted netlist,
+* and 52 in place of 208 take a fifth off the time of each regulator run (doc/ci-time.md)
+* gate poly of a 20 um finger, contacted at one end: about 2.8 kohm (57 squares) over about
+* 80 fF, a 70 ps distributed delay, far above the loop's 2 MHz and the pump's 40 MHz
+* one row; every diffusion stripe 0.29 um wide as drawn: drain in 26, source in 27 (2 at the ends)
 * n-well at VIN
-XMP VOUT VG VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1040 nf=208
-+ ad=150.8 pd=1100.16 as=152.25 ps=1110.74
+XMP VOUT VG VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1040 nf=52
++ ad=150.8 pd=1055.08 as=156.6 ps=1095.66
 .ends ldo_core

@@ -3,8 +3,8 @@
 # Writes $::env(LAYOUT_OUT) (default build/layout/ldo_core.gds).
 
 # SIZES (edit, then make layout and signoff extract)
-set PASS_NF   208    ;# pass-device fingers
-set PASS_W    5.0    ;# pass-device finger width, um
+set PASS_NF   52     ;# pass-device fingers
+set PASS_W    20.0   ;# pass-device finger width, um
 set PASS_L    0.35
 set UNIT      27.2   ;# bucket unit MIM side, um; two units a 3 pF bucket
 set NCD       8      ;# VE to VOUT bypass units, 1.48 pF each
@@ -423,7 +423,7 @@ set xpass [expr {$xmoff0 + 12.0 + $half}]
 dev XMP sky130_fd_pr__pfet_01v8_lvt $xpass $ypass [list w $PASS_W l $PASS_L nf $PASS_NF guard 1 topc 1 botc 0 viagl 100]
 set fp [expr {$PASS_L + 0.29}]
 set yin1 [expr {$ypass + 0.25}]
-set yin2 [expr {$ypass + $PASS_W / 2.0 - 0.5}]
+set yin2 [expr {$ypass + $PASS_W / 2.0 - 0.6}]
 set yout1 [expr {$ypass - $PASS_W / 2.0 + 0.0}]
 set yout2 [expr {$ypass - 0.25}]
 set yg [expr {$ypass + $PASS_W / 2.0 + 0.12}]
@@ -431,7 +431,7 @@ for {set i 0} {$i <= $PASS_NF} {incr i} {
     set x [expr {$xpass - $half + 0.145 + $i * $fp}]
     if {$i % 2 == 0} {set y1 $yin1; set y2 $yin2} else {set y1 $yout1; set y2 $yout2}
     P m1 [expr {$x - 0.13}] [expr {$y1 - 0.06}] [expr {$x + 0.13}] [expr {$y2 + 0.06}]
-    P via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    P via1 [expr {$x - 0.13}] [expr {$y1 + 0.1}] [expr {$x + 0.13}] [expr {$y2 - 0.1}]
 }
 for {set j 0} {$j < $PASS_NF} {incr j 4} {
     V1h [expr {$xpass - $half + 0.29 + $PASS_L / 2.0 + $j * $fp}] $yg
@@ -449,7 +449,7 @@ P m2 $xvg [expr {$yg - 0.15}] $xr [expr {$yg + 0.15}]
 P m1 [expr {$xl + 0.2}] [expr {$yg - 0.1}] [expr {$xr - 0.2}] [expr {$yg + 0.1}]
 # n-well ring to VIN
 P m1 [expr {$xbar - 0.13}] $yin1 [expr {$xbar + 0.13}] $yin2
-P via1 [expr {$xbar - 0.13}] $yin1 [expr {$xbar + 0.13}] $yin2
+P via1 [expr {$xbar - 0.13}] [expr {$yin1 + 0.1}] [expr {$xbar + 0.13}] [expr {$yin2 - 0.1}]
 # risers
 P m4 [expr {$xvin - 1.5}] $yin1 [expr {$xvin + 1.5}] [dict get $busy VIN]
 P via3 [expr {$xvin - 1.0}] [expr {$yin1 + 0.1}] [expr {$xvin + 1.0}] [expr {$yin2 - 0.1}]

@@ -16,6 +16,11 @@ into SIGNOFF_DIR with the header and the netlist included, and run by ngspice in
                 each its own mismatch draw under a fixed seed, and the same deck without mismatch
     model_noise the OTA's input-referred noise and the reference's, 10 Hz to 100 kHz (.noise)
 
+With --blocks it runs model_pass, model_pump and model_ota alone, at the specification's load
+currents (0.5 and 5 mA), and prints the model's VOUT error and the block figures it rests on: the
+bench that the row model_accuracy reads, and that a planted fault of the OTA reruns at every
+corner, without the whole regulator, the offset spread and the noise, which that row does not use.
+
 Prints `name = number` figures; exits non-zero when a simulation fails or a figure is missing.
 """
 
@@ -49,6 +54,8 @@ ACCURACY_LIMIT = 24e-3
 # the buckets and the slices in transfer, as drawn in ldo_core, for the sampled noise
 C_BUCKET = 3e-12
 SLICES_IN_TRANSFER = 4
+# the specification's two load currents, at which --blocks takes the model's error
+LOADS_A = (0.5e-3, 5e-3)
 SAMPLE = re.compile(r"^sample (\d+) i0_light_a = (\S+) i0_heavy_a = (\S+) vos_ref_v = (\S+)\s*$")
 
 
@@ -225,7 +232,10 @@ def read_sweep(path):
     return [row[0] for row in rows], [row[1] for row in rows]
 
 
-def main():
+def main(argv):
+    if argv not in ([], ["--blocks"]):
+        raise BenchError(f"usage: model_bench.py [--blocks], not {' '.join(argv)}")
+    blocks = argv == ["--blocks"]
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -243,11 +253,14 @@ def main():
     run(directory, "model_pass", header, netlist)
     i_table, vsg_table = read_pass(pass_txt)
 
-    reg = figures(run(directory, "model_reg", header, netlist))
-    v_l, v_h, i_l, i_h = need(reg, ["reg_v_l", "reg_v_h", "reg_i_l", "reg_i_h"], "model_reg")
-    if i_h - i_l <= 0:
-        raise BenchError(f"model_reg: the load did not rise ({i_l} to {i_h} A)")
-    lr_transistors = abs(v_l - v_h) / (i_h - i_l)
+    if blocks:
+        i_l, i_h = LOADS_A
+    else:
+        reg = figures(run(directory, "model_reg", header, netlist))
+        v_l, v_h, i_l, i_h = need(reg, ["reg_v_l", "reg_v_h", "reg_i_l", "reg_i_h"], "model_reg")
+        if i_h - i_l <= 0:
+            raise BenchError(f"model_reg: the load did not rise ({i_l} to {i_h} A)")
+        lr_transistors = abs(v_l - v_h) / (i_h - i_l)
 
     vsg_l = m.vsg_at(i_l, i_table, vsg_table)
     vsg_h = m.vsg_at(i_h, i_table, vsg_table)
@@ -283,6 +296,9 @@ def main():
     gains = [m.ota_gain(ota[tag]["gm"], ota[tag]["g_out"], g_sc) for tag in ("light", "heavy")]
     vd_l, vd_h = balance["light"], balance["heavy"]
     lr_model = m.load_regulation(vd_l, vd_h, i_l, i_h)
+    if blocks:
+        print_blocks(ve_l, ve_h, vsg_h - vsg_l, s, g_sc, ripple, gains, vd_l, vd_h, f0, tau)
+        return
 
     # the offset spread at each load: nominal, then N_MISMATCH copies under the fixed seed
     mm_header = os.path.join(directory, "header_mismatch.spice")
@@ -305,18 +321,8 @@ def main():
     vn_out = m.output_noise(vn_ota, vn_ref, 1 + s, gains[0], C_BUCKET, header_temp(header),
                             SLICES_IN_TRANSFER)
 
-    print(f"ve_light_v = {ve_l:.6g}")
-    print(f"ve_heavy_v = {ve_h:.6g}")
-    print(f"vsg_step_v = {vsg_h - vsg_l:.6g}")
-    print(f"pump_pass_through = {1 + s:.6g}")
-    print(f"pump_gsc_us = {1e6 * g_sc:.6g}")
-    print(f"pump_vg_ripple_mv = {1e3 * ripple:.6g}")
-    print(f"ota_gain_light_db = {20 * math.log10(gains[0]):.6g}")
-    print(f"ota_gain_heavy_db = {20 * math.log10(gains[-1]):.6g}")
-    print(f"vout_err_model_mv = {1e3 * max(abs(vd_l), abs(vd_h)):.6g}")
-    print(f"vout_err_light_model_mv = {1e3 * vd_l:.6g}")
+    print_blocks(ve_l, ve_h, vsg_h - vsg_l, s, g_sc, ripple, gains, vd_l, vd_h, f0, tau)
     print(f"vout_err_light_transistors_mv = {1e3 * (v_l - VREF):.6g}")
-    print(f"vout_err_heavy_model_mv = {1e3 * vd_h:.6g}")
     print(f"vout_err_heavy_transistors_mv = {1e3 * (v_h - VREF):.6g}")
     for tag in ("light", "heavy"):
         mean, sigma, counted, normal, ota_sigma, ref_sigma = spread[tag]
@@ -326,10 +332,6 @@ def main():
         print(f"err_{tag}_yield_normal_pct = {100 * normal:.6g}")
         print(f"ota_offset_sigma_mv_{tag} = {1e3 * ota_sigma:.6g}")
         print(f"ref_offset_sigma_mv_{tag} = {1e3 * ref_sigma:.6g}")
-    print(f"refresh_immediate_share = {f0:.6g}")
-    print(f"refresh_tau_ns = {1e9 * tau:.6g}")
-    for mhz in LAG_AT_MHZ:
-        print(f"refresh_lag_deg_{mhz}mhz = {m.lag_phase_deg(mhz * 1e6, f0, tau):.6g}")
     print(f"noise_ota_in_uv = {1e6 * vn_ota:.6g}")
     print(f"noise_ref_uv = {1e6 * vn_ref:.6g}")
     print(f"noise_out_estimate_uv = {1e6 * vn_out:.6g}")
@@ -338,9 +340,28 @@ def main():
     print(f"load_reg_error_pct = {m.error_pct(lr_model, lr_transistors):.6g}")
 
 
+def print_blocks(ve_l, ve_h, vsg_step, s, g_sc, ripple, gains, vd_l, vd_h, f0, tau):
+    """The figures that rest on the block runs alone: the model's VOUT error and its parts."""
+    print(f"ve_light_v = {ve_l:.6g}")
+    print(f"ve_heavy_v = {ve_h:.6g}")
+    print(f"vsg_step_v = {vsg_step:.6g}")
+    print(f"pump_pass_through = {1 + s:.6g}")
+    print(f"pump_gsc_us = {1e6 * g_sc:.6g}")
+    print(f"pump_vg_ripple_mv = {1e3 * ripple:.6g}")
+    print(f"ota_gain_light_db = {20 * math.log10(gains[0]):.6g}")
+    print(f"ota_gain_heavy_db = {20 * math.log10(gains[-1]):.6g}")
+    print(f"vout_err_model_mv = {1e3 * max(abs(vd_l), abs(vd_h)):.6g}")
+    print(f"vout_err_light_model_mv = {1e3 * vd_l:.6g}")
+    print(f"vout_err_heavy_model_mv = {1e3 * vd_h:.6g}")
+    print(f"refresh_immediate_share = {f0:.6g}")
+    print(f"refresh_tau_ns = {1e9 * tau:.6g}")
+    for mhz in LAG_AT_MHZ:
+        print(f"refresh_lag_deg_{mhz}mhz = {m.lag_phase_deg(mhz * 1e6, f0, tau):.6g}")
+
+
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (BenchError, m.ModelError, OSError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -290,3 +290,15 @@ def test_read_step_columns_and_refusals(tmp_path):
     path.write_text("1e-9 1.7\n" * 1200)
     with pytest.raises(mb.BenchError):
         mb.read_step(str(path))
+
+
+def test_main_refuses_unknown_arguments_and_a_run_outside_signoff(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(mb.BenchError, match="usage"):
+        mb.main(["--block"])
+    with pytest.raises(mb.BenchError, match="usage"):
+        mb.main(["--blocks", "--blocks"])
+    for argv in ([], ["--blocks"]):
+        with pytest.raises(mb.BenchError, match="not set"):
+            mb.main(argv)

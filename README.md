@@ -21,7 +21,7 @@ SPICE on sky130A transistors.
 |---|---|
 | ota | self-biased recycling current-mirror OTA (the specification names a folded cascode; doc/design.md says why it was left): NMOS pair split 3:1, PMOS diodes at the folding nodes, one PMOS pull-up with a mirrored NMOS pull-down, low output clamp, Miller capacitor to VOUT with a bypassed nulling resistor |
 | offset_ref | VR from an nfet_01v8 threshold, VAIN from a res_high_po divider, start-up, and RDY, which releases the OTA's output and the pass gate once the reference runs; A = 0.075, and the divider adds k = 0.054 for the drawn pump's loss at the top of VE (doc/design.md) |
-| ldo_core | the drawn core: the offset pump (eight interleaved slices of two 3 pF cap_mim_m3_1 buckets, each slice's four units in one column of a common-centroid array with dummies, bootstrapped deep n-well switches), the pass device (pfet_01v8_lvt, L 0.35 um, W 1040 um in 208 fingers) and 11.8 pF from VE to VOUT; layout/ldo_core.tcl |
+| ldo_core | the drawn core: the offset pump (eight interleaved slices of two 3 pF cap_mim_m3_1 buckets, each slice's four units in one column of a common-centroid array with dummies, bootstrapped deep n-well switches), the pass device (pfet_01v8_lvt, L 0.35 um, W 1040 um in 52 fingers of 20 um) and 11.8 pF from VE to VOUT; layout/ldo_core.tcl |
 | phase_gen | self-correcting Johnson counter, per-slice non-overlap, HOLD clock gate |
 
 ## Results

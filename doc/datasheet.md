@@ -221,7 +221,7 @@ doc/records/baseline.md (commands, every VIN run, commit).
 The drawn core (ldo_core: the offset pump and the pass device) is 1.7471e5 um² (about 0.175 mm²),
 clean in DRC (the kit's KLayout deck and Magic's rules) and matched to its schematic in LVS in
 every CI run. The buckets are 32 cap_mim_m3_1 units of 27.2 um in a common-centroid array, slice
-k's four in column k, ringed by 28 dummies; the pass device is one row of 208 fingers. The OTA,
+k's four in column k, ringed by 28 dummies; the pass device is one row of 52 fingers of 20 um. The OTA,
 the reference and the phase generator are not drawn yet.
 
 ## Changes from the 65 nm original

@@ -317,8 +317,10 @@ build/layout/ldo_core.gds; `make layout-png` redraws doc/ldo_core.png.
   inverter, and a row for each bootstrapped switch with XMS in its own deep n-well pocket (the
   kit's ring, tapped to VIN; p-well tapped to CT or BT) and the bootstrap MIM over the row. A metal3
   spine joins the rows; VSS, VG, VIN, VE, VSS and VR, VAIN run as metal4 buses across the top.
-- Pass device: one row of 208 fingers, sources to a VIN strap, drains to a VOUT strap, gates to a
-  metal2 strap, n-well ring on VIN; XMOFF beside it.
+- Pass device: one row of 52 fingers of 20 um, sources to a VIN strap, drains to a VOUT strap,
+  gates to a metal2 strap, n-well ring on VIN; XMOFF beside it. Through commit f7c54f0 it was 208
+  fingers of 5 um: each finger is a device of its own in the extracted netlist, and the 156 fewer
+  take about a fifth off every regulator run (doc/ci-time.md).
 - ldo_core.area_um2 = 1.7471e5 (`signoff run signoff/ldo_core.toml --only drc,lvs,pex` on commit
   56f64dd; 1.4232e5 with B stacked over C in cap_mim_m3_2, commit d10e47f). The column pitch
   (61 um, from the slice's width in make layout's log) is set by the slice, not by the 29 um units.
@@ -327,7 +329,7 @@ A size change: edit the constants at the top of the script and the same size in
 ip/ldo_core.spice (LVS compares them within 1%), then `make layout` and
 `signoff run signoff/ldo_core.toml --only drc,lvs,pex`. Row widths, the spine, the column pitch and
 the switch-row spacing follow the sizes. PASS_NF stays even (source stripes at both ends); XMP's
-ad, as, pd, ps in the schematic are for 208 stripes of 0.29 um and change with it. UNIT is at
+ad, as, pd, ps in the schematic are for 26 drain and 27 source stripes of 0.29 um and change with it. UNIT is at
 most 30 um; the joins on M keep 1.3 um from the unit's metal4 strip on its bottom plate.
 
 Extraction (Magic, parasitics "c"): the deep n-well pockets become linear capacitance only,
@@ -362,7 +364,12 @@ model/ldo_model.py predicts the regulator's DC figures from block runs at one co
 model bench (scripts/model_bench.py, `signoff sim signoff/ldo.toml model`) makes in its own run
 folder: the pass device's DC sweep, the pump at the two VE levels that the loads need, the OTA
 with its output held at each of those VE, the offset spread and the noise. The same bench runs
-the whole regulator from 0.5 to 5 mA, the transistors' figure the model is compared with.
+the whole regulator from 0.5 to 5 mA, the transistors' figure the model is compared with, and
+takes the model's figures at the load currents that run measured. A second bench, model_blocks
+(`model_bench.py --blocks`), runs the pass device, the pump and the OTA alone and takes the
+model's VOUT error at the specification's 0.5 and 5 mA: the row model_accuracy reads it, so that
+the planted fault of the OTA's tail, which reruns that row at every corner, reruns no whole
+regulator.
 
 In DC the pass device sets VG for each load, and the pump's offset line V_OS = V0 + s·VE (from
 its two settled levels, s its loss) gives VE = (VIN − Vsg(I) − V0)/(1 + s). The pump takes a
@@ -442,7 +449,7 @@ come with the trim of the offset slope, which is the first digital block.
 | OTA topology | self-biased folded cascode, NMOS input | self-biased recycling current-mirror OTA: NMOS pair split 3:1, PMOS diodes at the folding nodes, one lvt PMOS pull-up with a mirrored NMOS pull-down, no cascode in the signal path | at VIN 1.8 V, fast, 70 C, 0.5 mA VE sits at 1.661 V in the loop, 0.14 V below VIN (a copy of the steady deck on commit a67b418, extracted core). A cascoded output stack has lost its gain there: the folded cascode's loaded gain was 24 to 71 V/V at VIN − 0.3 V, and a plain folded cascode reached gm 0.39 mS at 66 uA (doc/failures.md; single-bench runs on the schematic, not kept). The single-PMOS pull-up stays linear to VIN − 0.1 V, and the recycling pair gives 1.45 times the transconductance for the same current |
 | OTA high clamp | VIN − 0.1 V | none | a clamp that holds the overload leaks enough at VIN − 0.1 V to cost the gain there; the pump carries VE to VG below VIN |
 | A | 0.17 to 0.2 | 0.075 (VR 0.135 V), divider ratio 0.129 | window rule above; the divider carries the drawn pump's loss at the top of VE, 0.054·VIN |
-| pass W | ≈ 1200 um | 1040 um in 208 fingers | the light-load turn-down at fast binds (window above), and a smaller device lifts Vsg there |
+| pass W | ≈ 1200 um | 1040 um in 52 fingers of 20 um | the light-load turn-down at fast binds (window above), and a smaller device lifts Vsg there |
 | bucket plates | MIM over substrate | every top plate on M; C's bottom plate on CT, B's on BT over a metal2 shield tied to CT | M faces no fixed net and BT's plate faces CT, so their charge stays in the chain; the chain loses half what the stacked core did |
 | bootstrap reference | bucket side of each switch | CT for both switches | the VG switch's bootstrap took its charge out of B: moving it to CT gave back 61 mV of offset at fast, VIN 1.8 V, VE 1.7 V (commit a67b418, extracted core) |
 | VE to VOUT | C_c only | 11.8 pF of MIM from VE to VOUT in the drawn core, besides C_c | each entering slice's charge comes from VOUT's 200 pF rather than through the nulling resistor |

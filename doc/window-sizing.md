@@ -11,7 +11,7 @@ include that work.
 
 | point | pass device | A | VR | VAIN divider ratio | source |
 |---|---|---|---|---|---|
-| today | 1040 um, 208 fingers | 0.075 | 0.135 V | 0.106 | doc/design.md |
+| today | 1040 um (52 fingers of 20 um; 208 of 5 um when this note was written) | 0.075 | 0.135 V | 0.106 | doc/design.md |
 | small | 320 um, 64 fingers | 0.230 | 0.41 V (0.374 to 0.441 over corners) | 0.261 | this note |
 
 The small device was picked with the baseline bench (`benches/baseline.sp`: the same harness,
