@@ -9,8 +9,8 @@ Ven en_s 0 PWL(0 0 100n 0 101n {vdd})
 * CC on VOUT as in the top level, so the Miller capacitor spans the pass device alone
 XOTA vin 0 en en vout vref ve vout ota
 * the pass device as drawn in ldo_core (XMP), on the OTA output
-XPASS vout ve vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1040 nf=208
-+ ad=150.8 pd=1100.16 as=152.25 ps=1110.74
+XPASS vout ve vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1040 nf=52
++ ad=150.8 pd=1055.08 as=156.6 ps=1095.66
 Cw_ve ve 0 70f $ wire load est., OTA to pass gate, 350 um
 Cw_vout vout 0 60f $ wire load est., output strap to pin and CC
 Vsense vout vload 0

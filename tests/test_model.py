@@ -115,8 +115,8 @@ def test_read_pass_refuses_a_short_or_garbled_file(tmp_path):
         mb.read_pass(str(path))
 
 
-def test_model_pass_deck_carries_the_cores_pass_device():
-    def xmp(path):
+def test_model_pass_and_baseline_decks_carry_the_cores_pass_device():
+    def device(path, name):
         lines = open(path).read().splitlines()
         joined = []
         for line in lines:
@@ -124,12 +124,13 @@ def test_model_pass_deck_carries_the_cores_pass_device():
                 joined[-1] += " " + line[1:].strip()
             else:
                 joined.append(line)
-        hit = [line.split() for line in joined if line.upper().startswith("XMP ")]
+        hit = [line.split() for line in joined if line.upper().startswith(name + " ")]
         assert len(hit) == 1, path
         return hit[0][5:]
     root = os.path.join(HERE, "..")
-    assert xmp(os.path.join(root, "benches", "model_pass.sp")) == \
-        xmp(os.path.join(root, "ip", "ldo_core.spice"))
+    core = device(os.path.join(root, "ip", "ldo_core.spice"), "XMP")
+    assert device(os.path.join(root, "benches", "model_pass.sp"), "XMP") == core
+    assert device(os.path.join(root, "benches", "baseline.sp"), "XPASS") == core
 
 
 # THE OTA'S LARGE-SIGNAL BALANCE

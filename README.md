@@ -29,57 +29,58 @@ SPICE on sky130A transistors.
 Every figure below is from the extracted core (ldo_core drawn by layout/ldo_core.tcl, extracted
 by Magic with capacitance only; the OTA, the reference and the phase generator are schematics):
 the worst value over the locked corners and the VIN values each row names. The figures are from
-the clean-clone `.ci/run` on commit 7ddd90e (empty HOME, 8 cores, 104.2 minutes and 421.7
-CPU-minutes, with two record runs sharing the machine; doc/ci-time.md gives its time and why it
-is still over what a 2-core machine allows). It ended SIGNOFF PASS on signoff/ldo.toml and
-SIGNOFF PASS on signoff/ldo_core.toml. signoff/pending on that commit listed the mismatch record
-and the datasheet, both added since, and the extraction's missing well diodes, now a 'tool:'
-row. In that run the drawn core is clean in DRC (the kit's KLayout deck and Magic's rules) and
-matches its schematic in LVS, and the four planted faults are caught. signoff's table marks the
+the clean-clone `.ci/run` on commit 3b49964 (empty HOME, 8 cores, no other simulation on the
+machine: 92.3 minutes of wall time and 683 CPU-minutes). It ended SIGNOFF PASS on
+signoff/ldo.toml and SIGNOFF PASS on signoff/ldo_core.toml. The run on commit 89e2791, which
+changed only the order of the runs, gave every figure equal in 78.5 minutes and 593
+CPU-minutes; doc/ci-time.md gives both runs' time and why it is still over what a 2-core
+machine allows. signoff/pending on both commits listed only the extraction's missing well
+diodes, a 'tool:' row. In both runs the drawn core is clean in DRC (the kit's KLayout deck and
+Magic's rules) and matches its schematic in LVS, and the four planted faults are caught. signoff's table marks the
 rows of ldo.toml 'met on the schematic', its words for a configuration of kind models; their
 decks simulate the extracted core, and the model rows are the model's.
 
 | row | worst figure | where | limit | status |
 |---|---|---|---|---|
 | function_typical | 5.1 mV | typical, 1.2 V | ≤ 24 mV | met |
-| accuracy | 12.1 mV | fs_cold, 1.8 V | ≤ 24 mV | met; 3.7 mV at best |
-| accuracy_mismatch (30 samples) | 6.73 mV | slow, 0 C, 1.1 V, 5 mA, sample 9 | ≤ 24 mV | met |
-| load_regulation | 0.73 mV/mA | fs_cold, 1.8 V | ≤ 2 mV/mA | met; 0.34 mV/mA at best |
-| load_step_settling (to 5 mV) | 0.76 us | fs_cold, 1.1 V | ≤ 2 us | met |
-| ripple at 5 mA | 3.87 mV | typical, 1.8 V | ≤ 5 mV | met; 0.74 mV at best |
-| pm_light (held pump) | 49.6° | sf_hot, 1.8 V | ≥ 45° | met |
-| pm_heavy (held pump) | 83.5° | sf_hot, 1.8 V | ≥ 45° | met |
+| accuracy | 12.0 mV | fs_cold, 1.8 V | ≤ 24 mV | met; 3.7 mV at best |
+| accuracy_mismatch (30 samples) | 6.47 mV | slow, 0 C, 1.1 V, 5 mA, sample 19 | ≤ 24 mV | met |
+| load_regulation | 0.71 mV/mA | fs_cold, 1.8 V | ≤ 2 mV/mA | met; 0.33 mV/mA at best |
+| load_step_settling (to 5 mV) | 0.74 us | fs_cold, 1.1 V | ≤ 2 us | met |
+| ripple at 5 mA | 3.93 mV | sf_hot, 1.8 V | ≤ 5 mV | met; 0.76 mV at best |
+| pm_light (held pump) | 50.4° | sf_hot, 1.8 V | ≥ 45° | met |
+| pm_heavy (held pump) | 83.9° | sf_hot, 1.8 V | ≥ 45° | met |
 | startup | 3.26 us | slow, 0 C, 1.1 V, 5 mA | ≤ 5 us | met |
 | quiescent_current | 143.5 uA | typical, 1.2 V | ≤ 300 uA | met |
-| gate_drive_limit (with the 15 mA pulse) | 0.923 V | slow, 1.1 V | ≤ 1.8 V | met |
+| gate_drive_limit (with the 15 mA pulse) | 0.918 V | slow, 1.1 V | ≤ 1.8 V | met |
 | ota_startup | 0.29 us | slow, 1.1 V | ≤ 2 us | met |
 | reference_startup | 1.11 us | slow, 1.1 V | ≤ 2 us | met |
 | reference_stability (three loops, Tian's injection) | 53.9° | VR follower, sf_hot, 1.8 V, held pump | ≥ 45° | met; 66.2° at best |
-| core_accuracy (ldo_core.toml, extracted item) | 11.5 mV | fast, 1.8 V, 0.5 mA | ≤ 24 mV | met |
-| low_vin_stretch (VIN 1.0 V, 2 mA) | 1.94 mV | slow, 0 C | ≤ 24 mV | met (stretch) |
-| ripple_stretch | 3.87 mV | typical, 1.8 V | ≤ 2 mV | missed at 5 of 10 points (stretch, gates nothing) |
-| model_load_regulation (model against transistors) | 1.81 % | slow, 1.1 V | ≤ 25 % | met; 0.20 % at best |
+| core_accuracy (ldo_core.toml, extracted item) | 11.4 mV | fast, 1.8 V, 0.5 mA | ≤ 24 mV | met |
+| low_vin_stretch (VIN 1.0 V, 2 mA) | 1.93 mV | slow, 0 C | ≤ 24 mV | met (stretch) |
+| ripple_stretch | 3.93 mV | sf_hot, 1.8 V | ≤ 2 mV | missed at 5 of 10 points (stretch, gates nothing) |
+| model_load_regulation (model against transistors) | 2.35 % | fast, 1.8 V | ≤ 25 % | met; 0.08 % at best |
 
 Rows of the project's own configuration, on the same run:
 
 | row | worst figure | where | limit | status |
 |---|---|---|---|---|
-| pump_pwell_forward | 0.227 V | sf_hot, 1.8 V | ≤ 0.35 V | met |
-| pump_oxide | 1.717 V | fs_cold, 1.8 V | ≤ 1.8 V | met |
+| short_gate_drive (VOUT held near 0 V) | 1.578 V | slow, 1.8 V | ≤ 1.8 V | met |
+| reenable_overshoot (50 ns off at 0.5 mA) | 12.1 mV | fs_cold, 1.8 V | ≤ 24 mV | met; 3.7 mV at best |
+| enable_overshoot | 12.1 mV | fast, 1.8 V | ≤ 24 mV | met; 9.1 mV at best |
+| model_accuracy (the model's VOUT error) | 10.6 mV | fast, 1.8 V | ≤ 24 mV | met; 3.4 mV at best; transistors 10.7 mV there |
+| pump_pwell_forward | 0.223 V | sf_hot, 1.8 V | ≤ 0.35 V | met |
+| pump_oxide | 1.711 V | fs_cold, 1.8 V | ≤ 1.8 V | met |
 | phase_recovery (from an illegal state) | 5 clocks | typical | ≤ 8 | met |
 | phase_gap | 2.36 ns | fast, 1.1 V | ≥ 2 ns | met |
 | phase_hold | 0 edges | all | 0 | met |
 | pm_held_slices | 4 | all | 4 | met |
-| held_alpha | 0.793 | fast, 1.1 V | ≥ 0.45 | met |
-| held_offset_drift | 1.34 mV | fast, 1.1 V | ≤ 5 mV | met |
+| held_alpha | 0.800 | fast, 1.1 V | ≥ 0.45 | met |
+| held_offset_drift | 1.30 mV | fast, 1.1 V | ≤ 5 mV | met |
 | ota_loaded_gain | 48.4 dB | slow | ≥ 46 dB | met |
 | ota_loaded_gain_hot_low_vin | 47.5 dB | fs, 70 C, res and cap high, 1.1 V | ≥ 46 dB | met; 49.3 dB at ff, 70 C, 1.1 V |
-| accuracy_hot_low_vin | 9.8 mV | fs, 70 C, res and cap high, 1.1 V, 0.5 mA | ≤ 24 mV | met |
-| accuracy_mismatch_high_vin (30 samples) | 14.1 mV | fast, 70 C, 1.8 V, 0.5 mA, sample 1 | ≤ 24 mV | met; 9.3 to 14.1 mV over the samples |
-| short_gate_drive (VOUT held near 0 V) | 1.578 V | slow, 1.8 V | ≤ 1.8 V | met |
-| enable_overshoot | 12.1 mV | fast, 1.8 V | ≤ 24 mV | met; 9.0 mV at best |
-| reenable_overshoot (50 ns off at 0.5 mA) | 12.2 mV | fs_cold, 1.8 V | ≤ 24 mV | met; 3.7 mV at best |
-| model_accuracy (the model's VOUT error) | 10.6 mV | fast, 1.8 V | ≤ 24 mV | met; 3.4 mV at best; transistors 10.7 mV there |
+| accuracy_hot_low_vin | 9.4 mV | fs, 70 C, res and cap high, 1.1 V, 0.5 mA | ≤ 24 mV | met |
+| accuracy_mismatch_high_vin (30 samples) | 13.8 mV | fast, 70 C, 1.8 V, 0.5 mA, sample 9 | ≤ 24 mV | met; 9.4 to 13.8 mV over the samples |
 
 The schematic met every gating row before the core was drawn (clean-clone CI run on commit
 47e83ad), and the drawn core met them after the changes listed in doc/failures.md. The latest
@@ -110,7 +111,8 @@ The regulation bench at typical, with its figures printed:
 
     make sim
 
-The tests as CI runs them (tools, own tests, then `signoff run` on every configuration):
+The tests as CI runs them (tools, own tests, then `signoff run` on every configuration; the
+configurations run side by side, and the drawn core's log is printed when it ends):
 
     .ci/run
 

@@ -351,3 +351,94 @@ CI's 120.** The figure is nearly twice the 421.7 recorded for 7ddd90e, whose cir
 configurations are the same as 403a485's; the two were measured by different timers
 (`/usr/bin/time -v` there, the shell's `time` here), and why they differ was not looked into.
 Until it is, 779.3 is the figure to plan against.
+
+### Where the 779 CPU-minutes went, and the cut on 3b49964
+
+Each regulator bench run once, eight `signoff sim` runs side by side on commit f7c54f0 (one
+bench each, one ngspice thread each, user and system time from `/usr/bin/time`): regulation
+(typical, VIN 1.8 V) 1075 CPU-s, pm (typical, 1.1 V) 688, model (typical) 660, startup (slow,
+5 mA) 506, reenable (typical, 1.1 V) 406, overload (typical) 396, iq 315 and steady 157 a run
+(two runs at slow). Multiplied by each bench's runs (steady 74 with ldo_core.toml's, regulation
+11, pm 10, reenable 10, model 5 and 5 more in its fault) they give about 778 CPU-minutes with
+the block benches, the 779 of the run on 403a485. The model bench's own split at typical, from
+its logs' times: the whole regulator 338 s, the pump 143 s, the 30 mismatch copies 138 s, the
+OTA 36 s.
+
+The regulator's expanded netlist (ngspice's `listing e` of a steady run deck) holds 800
+MOSFETs: 407 in the extracted core, 208 of them the pass device's fingers, 300 in the phase
+generator, 45 in the reference, 45 in the OTA and 2 in the load mirror. Three changes, each
+kept only where its figures held:
+
+- **The pass device in 52 fingers of 20 um** (W 1040 um and L 0.35 um as before): 644 MOSFETs.
+  Two copies of one steady run deck (slow corner, 70 C, VIN 1.1 V, 0.5 mA; the extracted
+  netlist hand-edited from 208 fingers to 52 of four times the width), run side by side and both
+  with the device bypass of the table below on, took 134 and 108 CPU-s. The drawn core passes DRC and LVS and grows from 1.7471e5 to 1.8369e5 um2.
+- **model_blocks.** The row model_accuracy reads a bench that runs the pass device, the pump and
+  the OTA alone at 0.5 and 5 mA (`model_bench.py --blocks`): 124 CPU-s at typical and 148 at
+  fast, against 517 for the whole model bench at fast (52 fingers, `signoff sim` side by side), so the tail-ratio fault, which reruns that
+  row at five corners with two cores, reruns no whole regulator. With the fault planted the
+  bench reads 33.1 mV at fast (limit 24 mV).
+- **KLU for the 30 mismatch copies** (benches/model_offset.sp): 135 against 70 CPU-s, the same
+  printed samples, run by hand from the typical run folder.
+
+Tried on copies of the same steady run deck and not taken:
+
+| option | timepoints | CPU against the base | figures | why not |
+|---|---|---|---|---|
+| base (KLU, trapezoidal, trtol 7) | 5612 | — | 4.7201 mV | |
+| `bypass=1` (ngspice's device bypass) | 5603 | −12% beside the base; −1 to −13% in the eight benches' runs above, repeated side by side | at typical, 1.1 V: pm_light 64.30 to 59.31 deg, pm_heavy 87.93 to 83.24 deg, held_alpha 0.813 to 0.741, held_offset_drift 0.67 to 3.36 mV, model_load_regulation 0.97 to 3.18%; low_vin_stretch 1.944 to 2.215 mV | the held pump's floating nodes lose charge when their devices are skipped |
+| `trtol=10` | 4793 | −6% | 4.7819 mV | it loosens the local error control that the ripple and settling figures rest on |
+| `trtol=20` | 3979 | −17% | 4.8005 mV | as above |
+| `method=gear` | 8289 | +50% | 4.6243 mV | slower |
+
+The clean-clone `.ci/run` on commit 3b49964 (empty HOME, `nproc` 8, no other simulation on the
+machine) took 92.3 minutes of wall time and 683.1 CPU-minutes (40801 s user and 187 s system
+time, the shell's `time` over the whole run), rc 0, SIGNOFF PASS on both configurations:
+ldo.toml's spec rows 4901 s (5333 s on 403a485), its faults 314 s (1697 s), then ldo_core.toml
+with DRC 69 s and its spec rows 297 s (376 s). Run minutes by bench, each run's folder from its
+command file to its last log line, eight runs at a time:
+
+| bench | runs | run minutes |
+|---|---|---|
+| steady | 62 | 164.6 |
+| regulation | 11 | 158.7 |
+| pm | 10 | 97.2 |
+| reenable | 10 | 58.1 |
+| model | 5 | 38.7 |
+| ota_gain | 7 | 29.5 |
+| overload | 5 | 24.6 |
+| phase_gen | 10 | 22.5 |
+| pump | 10 | 16.9 |
+| startup | 2 | 13.0 |
+| model_blocks | 5 | 9.8 |
+| phase_gen_illegal, iq, ref_stability, ref_startup, ota_startup | 36 | 10.3 |
+| all of ldo.toml's spec rows | 173 | 643.9 |
+| steady (ldo_core.toml) | 12 | 28.0 |
+
+Its figures against the run on 7ddd90e (208 fingers): each row's least, typical and greatest
+figure within 0.36 mV, 0.84 degrees and 0.54 points of model_load_regulation (doc/datasheet.md).
+
+**Not met: 683 CPU-minutes against 240, and 92.3 minutes of wall time on 8 cores.** The spec
+rows kept all eight cores busy to the end (644 run minutes in 4901 s), so the wall time is the
+work over eight cores. What is left: the 74 steady runs (the locked 30 samples, the project's
+30 and 14 points), regulation and pm (11 and 10 runs of 11.5 us) are two thirds of it, and
+the phase generator's 300 transistors are now 47% of each regulator run's devices. Nothing was
+dropped or eased.
+
+### The run on 89e2791: the configurations side by side
+
+Commit 89e2791 changes no deck or circuit: .ci/run starts ldo_core.toml's run beside
+ldo.toml's and prints its log when it ends, and the project's rows with long runs (overload,
+re-enable, the model's blocks) come first in ldo.toml, the 30 steady samples of
+accuracy_mismatch_high_vin last. Its clean-clone `.ci/run` (empty HOME, `nproc` 8, no other
+simulation on the machine) took 78.5 minutes of wall time and 593.3 CPU-minutes (35430 s user
+and 165 s system time, the shell's `time`), rc 0, SIGNOFF PASS on both configurations, with
+every figure of both values.csv files equal to the run on 3b49964. ldo.toml's spec rows took
+4468 s and its faults 231 s; ldo_core.toml, beside them, DRC 156 s and its spec rows 520 s.
+The run minutes of ldo.toml's spec rows summed to 586.8 against 643.9 for the same runs on
+3b49964 (regulation 155.9 against 158.7, steady 140.1 against 164.6, pm 97.2 both times); the
+decks and figures are the same, and why the same runs took 9% less was not looked into.
+
+**Not met: 593 CPU-minutes against 240.** The wall time, 78.5 minutes on 8 cores, is inside
+CI's 120 minutes and 45 minutes below the run on 403a485; a 2-core machine would take about
+300 minutes.

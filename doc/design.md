@@ -321,8 +321,10 @@ build/layout/ldo_core.gds; `make layout-png` redraws doc/ldo_core.png.
   gates to a metal2 strap, n-well ring on VIN; XMOFF beside it. Through commit f7c54f0 it was 208
   fingers of 5 um: each finger is a device of its own in the extracted netlist, and the 156 fewer
   take about a fifth off every regulator run (doc/ci-time.md).
-- ldo_core.area_um2 = 1.7471e5 (`signoff run signoff/ldo_core.toml --only drc,lvs,pex` on commit
-  56f64dd; 1.4232e5 with B stacked over C in cap_mim_m3_2, commit d10e47f). The column pitch
+- ldo_core.area_um2 = 1.8369e5 (the clean-clone `.ci/run` on commit 3b49964); 1.7471e5 with the
+  pass device in 208 fingers of 5 um, whose bypass units sat 15 um higher (`signoff run
+  signoff/ldo_core.toml --only drc,lvs,pex` on commit 56f64dd); 1.4232e5 with B stacked over C in
+  cap_mim_m3_2, commit d10e47f. The column pitch
   (61 um, from the slice's width in make layout's log) is set by the slice, not by the 29 um units.
 
 A size change: edit the constants at the top of the script and the same size in

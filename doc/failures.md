@@ -629,3 +629,12 @@ and phase generator.
   transistors' 33.4 mV (the fault's run at fast, `signoff sim signoff/ldo.toml model` in a
   patched copy).
 
+- **The pass device's first 20 um fingers broke DRC.** Symptom: with PASS_NF 52 and PASS_W 20
+  (208 and 5 before), `signoff run signoff/ldo_core.toml --only drc,lvs` passed LVS and failed
+  five DRC rules: via1 enclosure by metal1 and metal2 at the ends of the VIN and VOUT stripes
+  (m2.5, via.5a) and metal3 spacing of about 0.39 um between the VIN strap and the VG riser's
+  via (m3.3cd, met3.3d). Cause: each stripe's via1 filled its metal from end to end, leaving the
+  enclosure at the stripe's ends to where Magic put the cuts; the 5 um stripes passed with the
+  same drawing, the 20 um ones did not. The VIN strap, now 9.3 um tall, counts as wide metal3,
+  which needs 0.4 um. Fix: the via1 of every stripe and of the n-well strap stops 0.1 um
+  inside its metal, and the VIN strap ends 0.6 um (0.5 before) below the pass device's top.
