@@ -104,14 +104,16 @@ XCD6 VE VOUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 XCD7 VE VOUT sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 
 * PASS DEVICE
-* 52 fingers of 20 um (W 1040 um): at VIN 1.1 V, 5 mA, 0 C the gate needs 0.72 V at slow
-* and 0.49 V at fs_cold, which the offset covers; at fast, 70 C, 0.5 mA it still needs
-* 0.12 V of Vsg, so VE can turn it down from below its top at VIN - 0.1 V
+* 52 fingers of 20 um (W 1040 um): at VIN 1.1 V, 5 mA, 0 C the gate needs 0.73 V at slow
+* and 0.50 V at fs_cold, which the offset covers; at fast, 70 C, 0.5 mA it still needs
+* 0.13 V of Vsg, so VE can turn it down from below its top at VIN - 0.1 V (the model bench's
+* DC sweep of this device, clean-clone CI run on commit 3b49964)
 * L 0.35 um: shortest lvt length, least gate charge for the pump
 * 20 um fingers, not more of 5 um: every finger is a device of its own in the extracted netlist,
 * and 52 in place of 208 take a fifth off the time of each regulator run (doc/ci-time.md)
-* gate poly of a 20 um finger, contacted at one end: about 2.8 kohm (57 squares) over about
-* 80 fF, a 70 ps distributed delay, far above the loop's 2 MHz and the pump's 40 MHz
+* gate poly of a 20 um finger, contacted at one end: about 2.8 kohm (57 squares at the kit's
+* 50 ohm/sq) over about 80 fF, an Elmore delay near 0.11 ns, a corner above 1 GHz, far above
+* the loop's 2 MHz and the pump's 40 MHz (a hand estimate; extraction here is capacitance only)
 * one row; every diffusion stripe 0.29 um wide as drawn: drain in 26, source in 27 (2 at the ends)
 * n-well at VIN
 XMP VOUT VG VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1040 nf=52

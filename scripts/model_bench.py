@@ -295,10 +295,10 @@ def main(argv):
         balance[tag] = m.input_for_current(ia + g_sc * (ve - ve_a), v_in, i_out) - VREF
     gains = [m.ota_gain(ota[tag]["gm"], ota[tag]["g_out"], g_sc) for tag in ("light", "heavy")]
     vd_l, vd_h = balance["light"], balance["heavy"]
-    lr_model = m.load_regulation(vd_l, vd_h, i_l, i_h)
     if blocks:
         print_blocks(ve_l, ve_h, vsg_h - vsg_l, s, g_sc, ripple, gains, vd_l, vd_h, f0, tau)
         return
+    lr_model = m.load_regulation(vd_l, vd_h, i_l, i_h)
 
     # the offset spread at each load: nominal, then N_MISMATCH copies under the fixed seed
     mm_header = os.path.join(directory, "header_mismatch.spice")

@@ -226,6 +226,9 @@ doc/records/baseline.md (commands, every VIN run, commit).
 
 ![ldo_core layout](ldo_core.png)
 
+The picture: layout/png.py (`make layout-png`) from the GDS that layout/ldo_core.tcl draws,
+commit 3b49964.
+
 The drawn core (ldo_core: the offset pump and the pass device) is 1.8369e5 um² (about 0.184 mm²;
 signoff's ldo_core.area_um2 in the clean-clone `.ci/run` on commit 3b49964), clean in DRC (the kit's KLayout deck and Magic's rules) and matched to its schematic in LVS in
 every CI run. The buckets are 32 cap_mim_m3_1 units of 27.2 um in a common-centroid array, slice
